@@ -1,0 +1,102 @@
+* core_flips: one four-slice core screened at its corner and at typical, keeping its mismatch draw
+.include ../circuits/core4.spice
+.include ../circuits/bias.spice
+
+.param vdd=1.2 noise_corner=0 noise_typical=0 noise_step=8n
+
+* supplies and reference
+vdda vdda 0 {vdd}
+iiref vdda iref dc 2u
+rirefout vdda iref 10meg
+
+* controls, code 3, through a source resistance
+vbias_en bias_en_drive 0 {vdd}
+rbias_en bias_en_drive bias_en 1k
+vtrim0 trim0_drive 0 {vdd}
+rtrim0 trim0_drive trimq0 1k
+vtrim1 trim1_drive 0 {vdd}
+rtrim1 trim1_drive trimq1 1k
+vtrim2 trim2_drive 0 0
+rtrim2 trim2_drive trimq2 1k
+xbias iref bias_en trimq0 trimq1 trimq2 vbc vbm vbn vbp vdda 0 bias
+
+* 24 decisions at 1 MHz through kit clock drivers, margin legs changed after the 8th and 16th falling edges
+vck ck_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+rck ck_source ck 1k
+xbck0 ck0 ck vdda 0 sg13g2_buf_1
+xbck1 ck1 ck vdda 0 sg13g2_buf_1
+xbck2 ck2 ck vdda 0 sg13g2_buf_1
+xbck3 ck3 ck vdda 0 sg13g2_buf_1
+vmp mp_drive 0 pwl(0 0 8.002u 0 8.003u {vdd} 16.002u {vdd} 16.003u 0)
+rmp mp_drive mp 1k
+vmn mn_drive 0 pwl(0 0 16.002u 0 16.003u {vdd})
+rmn mn_drive mn 1k
+
+xcore ck0 ck1 ck2 ck3 mp mn vbc vbm q0 q1 q2 q3 v0 v1 v2 v3 vdda 0 core4
+xwq0 q0 0 cparasitic c=5f
+xwq1 q1 0 cparasitic c=5f
+xwq2 q2 0 cparasitic c=5f
+xwq3 q3 0 cparasitic c=5f
+xwv0 v0 0 cparasitic c=5f
+xwv1 v1 0 cparasitic c=5f
+xwv2 v2 0 cparasitic c=5f
+xwv3 v3 0 cparasitic c=5f
+
+* Devices are silent in a transient, so each pair's noise is a seeded random current sized from the .noise run below, an estimate.
+* Each screen has its own sources, so the two screens see independent noise.
+inoise0 xcore.xs0.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_corner} 0)
+inoise1 xcore.xs1.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_corner} 0)
+inoise2 xcore.xs2.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_corner} 0)
+inoise3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_corner} 0)
+itypical0 xcore.xs0.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_typical} 0)
+itypical1 xcore.xs1.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_typical} 0)
+itypical2 xcore.xs2.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_typical} 0)
+itypical3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_typical} 0)
+
+* noise copy of one pair, drains held at mid-ramp
+xnoise vdda vbc noise_p noise_n noise_s 0 cgu
+vholdp noise_hold_p 0 {vdd - 0.3} ac 1
+vholdn noise_hold_n 0 {vdd - 0.3}
+vsensep noise_hold_p noise_p 0
+vsensen noise_hold_n noise_n 0
+hdiffp noise_out noise_mid vsensep 1
+hdiffn noise_mid 0 vsensen -1
+rnoiseout noise_out 0 1g
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* screen at the corner
+noise v(noise_out) vholdp dec 20 40k 16meg
+setplot noise2
+let sigma = sqrt(onoise_total^2 / (16e6 - 40e3) / (2 * 8e-9))
+set sigma_text = "$&sigma"
+alterparam noise_corner = $sigma_text
+reset
+tran 2n 24.5u
+wrdata corner.txt v(ck0) v(q0) v(v0) v(q1) v(v1) v(q2) v(v2) v(q3) v(v3)
+destroy all
+.endc
+
+.include typical_corner.spice
+
+.control
+* screen at typical, 1.2 V and 27 C, with the same draw
+alterparam vdd = 1.2
+alterparam noise_corner = 0
+reset
+option temp = 27
+noise v(noise_out) vholdp dec 20 40k 16meg
+setplot noise2
+let sigma = sqrt(onoise_total^2 / (16e6 - 40e3) / (2 * 8e-9))
+set sigma_text = "$&sigma"
+alterparam noise_typical = $sigma_text
+reset
+option temp = 27
+tran 2n 24.5u
+wrdata typical.txt v(ck0) v(q0) v(v0) v(q1) v(v1) v(q2) v(v2) v(q3) v(v3)
+quit
+.endc
+.end

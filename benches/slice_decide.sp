@@ -1,0 +1,138 @@
+* slice_decide: one slice with no mismatch against a known current imbalance
+.include ../circuits/slice.spice
+.include ../circuits/bias.spice
+
+.param vdd=1.2 margin_nominal=25n
+
+* supplies and reference
+vdda vdda 0 {vdd}
+iiref vdda iref dc 2u
+rirefout vdda iref 10meg
+
+* controls, code 3, through a source resistance
+vbias_en bias_en_drive 0 {vdd}
+rbias_en bias_en_drive bias_en 1k
+vtrim0 trim0_drive 0 {vdd}
+rtrim0 trim0_drive trimq0 1k
+vtrim1 trim1_drive 0 {vdd}
+rtrim1 trim1_drive trimq1 1k
+vtrim2 trim2_drive 0 0
+rtrim2 trim2_drive trimq2 1k
+xbias iref bias_en trimq0 trimq1 trimq2 vbc vbm vbn vbp vdda 0 bias
+
+* one decision, CK high from 0.5 us
+vck ck_drive 0 pwl(0 0 0.5u 0 0.501u {vdd})
+rck ck_drive ck 1k
+vmp mp_drive 0 0
+rmp mp_drive mp 1k
+vmn mn_drive 0 0
+rmn mn_drive mn 1k
+
+xdut ck mp mn vbc vbm q v vdda 0 slice
+xqload q 0 cparasitic c=5f
+xvload v 0 cparasitic c=5f
+
+* known imbalance, an extra sink on DP while CK is high
+iimbalance xdut.dp 0 pwl(0 0 0.5u 0 0.501u 0)
+
+.csparam supply={vdd}
+.csparam unit={margin_nominal}
+
+.control
+set num_threads=1
+let cases = 0
+let errors = 0
+let flips = vector(3)
+let s = 0
+while s < 3
+  if s = 1
+    alter vmp dc = $&supply
+    alter vmn dc = 0
+  end
+  if s = 2
+    alter vmp dc = 0
+    alter vmn dc = $&supply
+  end
+
+  * bisection for the imbalance that flips the decision
+  let low = -3 * unit
+  let high = 3 * unit
+  let k = 0
+  while k < 7
+    let middle = (low + high) / 2
+    alter @iimbalance[pwl] = [ 0 0 0.5u 0 0.501u $&middle ]
+    tran 2n 1u
+    meas tran decided find v(q) at=0.99u
+    if decided > 0.5 * supply
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy all
+    let k = k + 1
+  end
+  let flips[s] = (low + high) / 2
+  let s = s + 1
+end
+
+* known cases beyond and inside the margin, each resolved
+let shares = vector(4)
+let shares[0] = -1.5
+let shares[1] = -0.5
+let shares[2] = 0.5
+let shares[3] = 1.5
+let s = 1
+while s < 3
+  if s = 1
+    alter vmp dc = $&supply
+    alter vmn dc = 0
+  end
+  if s = 2
+    alter vmp dc = 0
+    alter vmn dc = $&supply
+  end
+  let k = 0
+  while k < 4
+    let imbalance = shares[k] * unit
+    let expected = 0
+    if s = 1
+      if shares[k] > -1
+        let expected = 1
+      end
+    end
+    if s = 2
+      if shares[k] > 1
+        let expected = 1
+      end
+    end
+    alter @iimbalance[pwl] = [ 0 0 0.5u 0 0.501u $&imbalance ]
+    tran 2n 1u
+    meas tran decided find v(q) at=0.99u
+    meas tran resolved find v(v) at=0.99u
+    let got = 0
+    if decided > 0.5 * supply
+      let got = 1
+    end
+    if resolved < 0.7 * supply
+      let got = -1
+    end
+    if got <> expected
+      let errors = errors + 1
+    end
+    let cases = cases + 1
+    destroy all
+    let k = k + 1
+  end
+  let s = s + 1
+end
+
+let offset_na = flips[0] * 1e9
+let margin_na = (flips[2] - flips[1]) / 2 * 1e9
+let margin_ratio = margin_na / (unit * 1e9)
+echo "offset_na = $&offset_na"
+echo "margin_na = $&margin_na"
+echo "margin_ratio = $&margin_ratio"
+echo "decision_errors = $&errors"
+quit
+.endc
+.end

@@ -1,0 +1,99 @@
+"""Write top.sp, the whole-macro deck, whose buffer rows and bridge vectors are regular."""
+
+from pathlib import Path
+
+BITS = range(16)
+DOWN = range(15, -1, -1)
+CONTROLS = ("decide", "bias_en", "mp", "mn", "trimq0", "trimq1", "trimq2")
+OUTPUTS = ["decide", "mp", "mn", "bias_en", "trimq2", "trimq1", "trimq0"] + [f"id{i}" for i in DOWN] + [f"mask{i}" for i in DOWN] + ["sdo", "id_valid"]
+SAVED = ["clk", "rst_n", "en", "decide", "bias_en", "sdo", "id_valid"] + [f"id{i}" for i in BITS] + [f"mask{i}" for i in BITS] + [f"qb{i}" for i in BITS]
+
+
+def rows(words, per_line=16):
+    return ["+ " + " ".join(words[start:start + per_line]) for start in range(0, len(words), per_line)]
+
+
+def deck():
+    bridged = ["clk", "rst_n", "en", "trim_low", "trim_high"] + [f"qb{i}" for i in DOWN] + [f"vb{i}" for i in DOWN]
+    controller_inputs = ["d_clk", "d_rst_n", "d_en", "d_trim_low", "d_trim_high", "d_trim_high"] + [f"d_qb{i}" for i in DOWN] + [f"d_vb{i}" for i in DOWN]
+    lines = [
+        "* top: the whole macro through one start-up screen, controller in d_cosim",
+        "* written by benches/top.py",
+        ".include ../circuits/mooring_id_analog.spice",
+        "",
+        ".param vdd=1.2 vddd=1.2",
+        "",
+        "* supplies ramp from 0 V",
+        "vdda vdda 0 pwl(0 0 2u {vdd})",
+        "vddd vddd 0 pwl(0 0 2u {vddd})",
+        "",
+        "* reference from a source with a real output impedance",
+        "iiref vdda iref dc 2u",
+        "rirefout vdda iref 10meg",
+        "",
+        "* reset, enable and trim 3 from the system",
+        "vrst rst_n 0 pwl(0 0 4u 0 4.002u {vddd})",
+        "ven en 0 pwl(0 0 5.2u 0 5.202u {vddd})",
+        "vtrimhigh trim_high 0 {vddd}",
+        "vtrimlow trim_low 0 0",
+        "",
+        "* clock with real edges through a kit buffer",
+        "vclk clk_source 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)",
+        "rclk clk_source clk_pin 1k",
+        "xbclk clk clk_pin vddd 0 sg13g2_buf_2",
+        "",
+        "xanalog iref decide_a bias_en_a mp_a mn_a trimq0_a trimq1_a trimq2_a",
+        *rows([f"q{i}" for i in BITS]),
+        *rows([f"v{i}" for i in BITS]),
+        "+ vdda 0 vddd 0 mooring_id_analog",
+        "",
+        "* slice outputs cross to the controller through kit buffers",
+    ]
+    for name in ("q", "v"):
+        for i in BITS:
+            lines += [f"xw{name}{i} {name}{i} 0 cparasitic c=5f", f"xb{name}{i} {name}b{i} {name}{i} vddd 0 sg13g2_buf_1"]
+    lines += ["", "* controller outputs to the analog top through kit buffers"]
+    lines += [f"xb{name} {name}_a {name} vddd 0 sg13g2_buf_1" for name in CONTROLS]
+    lines += [
+        "",
+        "ainputs [" + " ".join(bridged) + "]",
+        "+ [" + " ".join("d_" + name for name in bridged) + "] input_bridge",
+        ".model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p",
+        "",
+        "acontroller [" + " ".join(controller_inputs) + "]",
+        "+ [" + " ".join("d_" + name for name in OUTPUTS) + "] controller_model",
+        '.model controller_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"]',
+        "",
+        "aoutputs [" + " ".join("d_" + name for name in OUTPUTS) + "]",
+        "+ [" + " ".join(OUTPUTS) + "] output_bridge",
+        ".model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.5n t_fall=0.5n",
+        "",
+        ".csparam analog_supply={vdd}",
+        ".csparam logic_threshold={vddd/2}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save vdda#branch " + " ".join(SAVED),
+        "tran 20n 70u 0 2n",
+        "rusage totalcputime",
+        "",
+        "* analog power while the bias is on, reference included",
+        "meas tran bias_on when v(bias_en)=$&logic_threshold rise=1",
+        "meas tran bias_off when v(bias_en)=$&logic_threshold fall=1",
+        "meas tran supply_current avg i(vdda) from=$&bias_on to=$&bias_off",
+        "let power_uw = -supply_current * analog_supply * 1e6",
+        'echo "power_uw = $&power_uw"',
+        "",
+        "linearize " + " ".join(SAVED),
+        "wrdata top.txt " + " ".join(f"v({name})" for name in SAVED),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    Path(__file__).with_name("top.sp").write_text(deck())

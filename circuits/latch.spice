@@ -1,0 +1,34 @@
+.subckt latch CK CKB DP DN Q V VDDA VSSA
+
+* integration node precharge
+XPDP DP CK VDDA VDDA sg13_lv_pmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.49 um2, 25 times the pair
+XPDN DN CK VDDA VDDA sg13_lv_pmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ equal to XPDP
+
+* second stage
+XPT T CKB VDDA VDDA sg13_lv_pmos w=0.3u l=1.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ tail held under 3 uA by its length
+XNIA OA DP VSSA VSSA sg13_lv_nmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.49 um2 input, offset near 1 % of I_C
+XNIB OB DN VSSA VSSA sg13_lv_nmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ equal to XNIA
+XPA OA OB T VDDA sg13_lv_pmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.49 um2 cross-coupled pair
+XPB OB OA T VDDA sg13_lv_pmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ equal to XPA
+XNA OA OB VSSA VSSA sg13_lv_nmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.49 um2 cross-coupled pair
+XNB OB OA VSSA VSSA sg13_lv_nmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ equal to XNA
+
+* set-reset latch, OA sets Q
+XPQ1 QX OB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic, minimum length
+XPQ2 Q QB QX VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
+XNQ1 Q OB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ logic
+XNQ2 Q QB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ logic
+XPB1 BX OA VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
+XPB2 QB Q BX VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
+XNB1 QB OA VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ logic
+XNB2 QB Q VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ logic
+
+* resolved flag
+XPV1 VX OA VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
+XPV2 VB OB VX VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic
+XNV1 VB OA VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ logic
+XNV2 VB OB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ logic
+XPV V VB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives the controller input buffer
+XNV V VB VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ drives the controller input buffer
+
+.ends latch

@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was changed before design started. The second table holds the cases found by a later reading of the plan. A test or run marked *later* does not exist yet, and the part it needs is listed in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A 16-finger replica at I_C = 1 uA needs 16 uA of bias, so either the screen takes about 35 uW or I_C falls to 0.1 uA, where the margin masks half the bits.
+     - high
+     - IREF of 2 uA into the 16-finger replica sets I_C = 125 nA. The margin step is IREF/320 (25 nA at code 3) and the second-stage tail is held under 3 uA.
+     - ``screen_power`` and ``masked_fraction`` rows, and the operating-point table in the bias notes
+   * - 2
+     - A margin switch in the drain path loads only one integration node when closed and cancels about half of the margin.
+     - medium
+     - The margin legs keep their drains on DP and DN and are switched at their sources.
+     - ``decide_margin``, ``decide_offset`` and ``decide_errors`` rows of the ``slice_decide`` bench at every corner
+   * - 3
+     - With IREF absent the starved taps float, CK can stick high, and a bit that never saw its pair is reported unmasked.
+     - high
+     - BIAS_EN low makes the line a plain inverter chain that holds CK low, and V is also checked low on the rising edge.
+     - controller smoke bench (V stuck high); ``top_faults`` with IREF absent is *later*
+   * - 4
+     - BIAS_EN falling while an edge is inside the delay line leaves late slices with CK high and a tap drawing crowbar current.
+     - medium
+     - BIAS_EN falls a full cycle after the last DECIDE fall, and the disabled line still passes any edge in flight.
+     - controller smoke bench (abort and restart); ``top_faults`` with EN dropped mid-screen is *later*
+   * - 5
+     - TRIM taken straight from the pins lets a change during the screen unmask a bit that the default screen masks.
+     - medium
+     - TRIM is registered at the trigger and held, and the bias legs follow TRIMQ.
+     - controller smoke bench (TRIM written during the screen); ``controller_tb`` is *later*
+   * - 6
+     - The CPU budget counted too few ``core_flips`` runs and no planted faults, and put a ``top`` run at half its real cost.
+     - medium
+     - The budget was redone from every row and fault, and the first ``top`` run is timed.
+     - CPU time of each bench and wall time of the whole CI run, read from the CI log
+   * - 7
+     - A drift budget of 0.5 Im on the whole decision current cannot hold, because the part that scales with I_C moves by 1.6 Im between corners.
+     - medium
+     - Only the part of the drift that does not scale with I_C is budgeted at 0.5 Im.
+     - ``core_flips`` row at every corner; the model's per-instance currents at each corner are *later*
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ID_VALID comes from a fixed count of cycles, so a dead delay line at a cold corner masks every bit and the cycle count still passes.
+     - high
+     - The ``top`` measurement returns ``valid_cycles`` only when the serial stream equals ID and MASK, every unmasked bit equals its slice's first decision, and at least 8 bits are unmasked. The last tap has a row of its own.
+     - ``top`` readout tests, ``delay_last_tap`` and ``delay_insertion`` rows at every corner
+   * - 2
+     - ``core_flips`` counts flips only among bits unmasked at both conditions, so a core whose bits are all masked reads zero flips.
+     - high
+     - The same runs print the share of bits unmasked at both conditions, held to at least 0.5 at every corner.
+     - ``core_unmasked`` row
+   * - 3
+     - Controller levels at 1.08 V enter a 1.32 V analog domain without shifting, which starves the first delay tap and leaves the BIAS_EN pull-up partly on.
+     - medium
+     - DECIDE, BIAS_EN, MP, MN and TRIMQ pass through level shifters into VDDA, and the controller reads Q and V through buffers on VDDD.
+     - ``id_valid_vdda_high`` (VDDA 1.32 V, VDDD 1.08 V, fast and hot) and ``id_valid_vddd_high`` (VDDA 1.08 V, VDDD 1.32 V, slow and cold)

@@ -1,0 +1,146 @@
+import pytest
+
+from extraction import identity, screen, waveform
+from tests import synthetic
+
+MARGIN = 25e-9
+
+
+def judged(tmp_path, waves):
+    synthetic.write(tmp_path / "screen.txt", waves)
+    read = waveform.read(tmp_path / "screen.txt")
+    return screen.judge(screen.decisions(read, synthetic.SUPPLY, "v(ck)", "v(q)", "v(v)", synthetic.PERIOD))
+
+
+# known imbalance of each sign
+
+def test_positive_imbalance_beyond_margin_is_a_clean_one(tmp_path):
+    bit = judged(tmp_path, synthetic.slice_screen(40e-9, MARGIN))
+    assert (bit.value, bit.masked) == (1, False)
+
+
+def test_negative_imbalance_beyond_margin_is_a_clean_zero(tmp_path):
+    bit = judged(tmp_path, synthetic.slice_screen(-40e-9, MARGIN))
+    assert (bit.value, bit.masked) == (0, False)
+
+
+@pytest.mark.parametrize("imbalance, value", [(12e-9, 1), (-12e-9, 0)])
+def test_imbalance_inside_margin_is_masked_but_keeps_its_reference(tmp_path, imbalance, value):
+    bit = judged(tmp_path, synthetic.slice_screen(imbalance, MARGIN))
+    assert (bit.value, bit.masked) == (value, True)
+    assert [decision.q for decision in bit.decisions].count(value) == 16
+
+
+def test_flag_still_high_at_the_next_rising_edge_masks(tmp_path):
+    bit = judged(tmp_path, synthetic.slice_screen(40e-9, MARGIN, stuck_high=True))
+    assert bit.masked
+
+
+def test_flag_read_before_the_falling_edge_not_after(tmp_path):
+    # the slice resolves 400 ns into a 500 ns phase, so only a read just before the fall sees V high
+    bit = judged(tmp_path, synthetic.slice_screen(40e-9, MARGIN, resolve=400e-9))
+    assert (bit.value, bit.masked) == (1, False)
+    late = judged(tmp_path, synthetic.slice_screen(40e-9, MARGIN, resolve=510e-9))
+    assert late.masked
+
+
+def test_resolve_time_is_measured_from_the_clock(tmp_path):
+    from extraction import post
+    waves = synthetic.slice_screen(40e-9, MARGIN, resolve=123e-9)
+    time = post.resolve_time(waves, "v(ck)", "v(v)", synthetic.SUPPLY)
+    assert time == pytest.approx(123, abs=6)
+
+
+# unequal instances in both orders
+
+def bits(values, masks):
+    return [screen.Bit(value, masked, []) for value, masked in zip(values, masks)]
+
+
+def test_flips_count_only_bits_unmasked_in_both_and_ignore_order():
+    first = bits([1, 0, 1, 1], [False, False, True, False])
+    second = bits([0, 0, 0, 1], [False, True, False, False])
+    assert screen.flips(first, second) == 1
+    assert screen.flips(second, first) == 1
+    assert screen.both_unmasked(first, second) == screen.both_unmasked(second, first) == 2
+
+
+def test_hamming_distance_of_unequal_identities_in_both_orders():
+    one = [0] * 16
+    other = [1] * 4 + [0] * 12
+    third = [1] * 16
+    assert screen.hamming([one, other]) == screen.hamming([other, one]) == 4
+    assert screen.hamming([one, other, third]) == pytest.approx((4 + 16 + 12) / 3)
+    assert screen.hamming([third, one, other]) == pytest.approx((4 + 16 + 12) / 3)
+
+
+def test_unequal_screens_of_different_length_fail():
+    with pytest.raises(ValueError):
+        screen.flips(bits([1], [False]), bits([1, 0], [False, False]))
+
+
+# whole macro readout
+
+IDENTITY = [1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1]
+MASK = [0, 0, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 0]
+
+
+def readout(tmp_path, **changes):
+    settings = {"identity": IDENTITY, "mask": MASK, "decisions": IDENTITY} | changes
+    synthetic.write(tmp_path / "top.txt", synthetic.top_screen(**settings))
+    return identity.read(waveform.read(tmp_path / "top.txt"), synthetic.SUPPLY, synthetic.PERIOD)
+
+
+def test_clean_readout_counts_cycles_from_the_trigger(tmp_path):
+    found = readout(tmp_path)
+    assert found.valid and found.cycles == 63
+    assert identity.code(found.identity) == identity.code(IDENTITY)
+    assert found.unmasked == 13
+
+
+def test_late_id_valid_counts_more_cycles(tmp_path):
+    assert readout(tmp_path, valid_after=70).cycles == 70
+
+
+def test_serial_bit_that_differs_refuses_the_readout(tmp_path):
+    assert not readout(tmp_path, stream_error=20).valid
+
+
+def test_unmasked_bit_unlike_its_slice_refuses_the_readout(tmp_path):
+    decisions = list(IDENTITY)
+    decisions[0] ^= 1
+    assert not readout(tmp_path, decisions=decisions).valid
+
+
+def test_masked_bit_unlike_its_slice_is_accepted(tmp_path):
+    decisions = list(IDENTITY)
+    decisions[3] ^= 1
+    assert readout(tmp_path, decisions=decisions).valid
+
+
+def test_mostly_masked_die_refuses_the_readout(tmp_path):
+    found = readout(tmp_path, mask=[1] * 9 + [0] * 7)
+    assert not found.valid and found.unmasked == 7
+
+
+# garbled input
+
+def test_garbled_waveforms_fail(tmp_path):
+    cases = sorted((synthetic_cases := __import__("pathlib").Path(__file__).parent / "cases").glob("garbled_*.txt"))
+    assert cases
+    for case in cases:
+        with pytest.raises(waveform.WaveformError):
+            read = waveform.read(case)
+            screen.judge(screen.decisions(read, synthetic.SUPPLY, "v(ck)", "v(q)", "v(v)", synthetic.PERIOD))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError):
+        waveform.read(tmp_path / "absent.txt")
+
+
+def test_screen_cut_short_fails(tmp_path):
+    waves = synthetic.slice_screen(40e-9, MARGIN)
+    short = {name: values[: len(values) // 2] for name, values in waves.items()}
+    with pytest.raises(waveform.WaveformError):
+        judged(tmp_path, short)

@@ -1,0 +1,65 @@
+# mooring-id
+
+mooring-id is a hard macro that gives a processor die a 16-bit identity from the drain-current mismatch of sixteen minimum-area NMOS pairs, with no fuses or non-volatile memory. It is built on IHP SG13G2 sg13_lv devices for a 1.08 to 1.32 V supply from -40 to 125 C. At every power-up a controller screens each bit 24 times, at zero margin and with an injected margin on either side, masks any bit whose decisions disagree, shifts out ID and MASK, and then raises ID_VALID.
+
+Each bit slice holds a current generation unit (a minimum-area NMOS pair with a triggered ground switch), a switched margin-injection pair and a double-tail dynamic latch whose devices have about 25 times the pair's gate area, so the bit follows local variation in the pair rather than in the latch. The technique follows the current-mismatch ID generation circuit described in "Evaluation of Uniqueness of Output from Current Mismatch ID Generation Circuit for Sensor Network Services" (Matsunaga et al.), section 2.
+
+```
+ IREF TRIM[2:0]        CLK RST_N EN
+   |    |                 |    |   |
+ +-v----v---+  VBC VBM   +v----v---v------------------+
+ |  bias    |----------->|        controller (SV)     |--> ID[15:0] MASK[15:0]
+ |          |  VBN VBP   |                            |--> SDO  ID_VALID
+ +----^-----+---+        +--+--------+--------^-------+
+      |BIAS_EN TRIMQ    DECIDE    MP MN    Q[15:0] V[15:0]
+      |  (level shifted into VDDA)   |        |
+      |   +-----------+  CK[15:0]  +-v--------+---------------------+
+      +---| delay line|----------->| 4 x core4 = 16 slices           |
+          | 16 starved|            | slice: CGU + margin pair + latch|
+          +-----------+            +---------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | analog | 1.08 to 1.32 V |
+| VDDD, VSSD | supply | digital | 1.08 to 1.32 V, controller and level-shifter inputs |
+| IREF | current input | VDDA | 2 uA sunk into the macro |
+| CLK | input | VDDD | 1 MHz |
+| RST_N | input | VDDD | asynchronous reset, low at power-up |
+| EN | input | VDDD | the screen starts when EN is high after reset |
+| TRIM[2:0] | input | VDDD | margin code, default 3, registered at the trigger |
+| ID[15:0], MASK[15:0] | output | VDDD | final when ID_VALID is high, masked bits read 0 in ID |
+| SDO | output | VDDD | ID[0] to ID[15], then MASK[0] to MASK[15], one bit a cycle |
+| ID_VALID | output | VDDD | high 63 cycles after the trigger |
+
+## Results
+
+RESULTS
+
+## Sign-off
+
+The project's sign-off is the `signoff` command, which must be installed on the machine (it is part of the `chip` machine image). `make test` runs `signoff run` whole on each configuration in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet, with its reason.
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | builds the controller for d_cosim and runs the whole circuit on transistors at typical for two mismatch samples, then prints one die's ID and MASK |
+| `make test` | runs the unit tests, the controller smoke bench and `signoff run` on each configuration |
+| `make generated` | writes again the decks and includes that scripts in `benches/` generate |
+
+The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`. `.ci/run` installs the Python packages and calls `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block |
+| rtl/ | the controller in SystemVerilog |
+| benches/ | ngspice decks, and the scripts that write the regular ones |
+| extraction/ | the bit-extraction measurement that the benches' post scripts use |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | unit tests of the measurement, the controller smoke bench, and their inputs in tests/cases/ |
+| doc/ | the design review table, block notes and the notes on design failures |
