@@ -2,12 +2,12 @@
 .include ../circuits/core4.spice
 .include ../circuits/bias.spice
 
-.param vdd=1.2 noise_corner=0 noise_typical=0 noise_step=8n
+.param vdd=1.2 noise_corner=0 noise_typical=0 noise_step=1u noise_change=0.2u
 
 * supplies and reference
 vdda vdda 0 {vdd}
-iiref vdda iref dc 2u
-rirefout vdda iref 10meg
+iiref vdda vbc dc 2u
+rirefout vdda vbc 10meg
 
 * controls, code 3, through a source resistance
 vbias_en bias_en_drive 0 {vdd}
@@ -18,7 +18,7 @@ vtrim1 trim1_drive 0 {vdd}
 rtrim1 trim1_drive trimq1 1k
 vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
-xbias iref bias_en trimq0 trimq1 trimq2 vbc vbm vbn vbp vdda 0 bias
+xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
 
 * 24 decisions at 1 MHz through kit clock drivers, margin legs changed after the 8th and 16th falling edges
 vck ck_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
@@ -42,16 +42,18 @@ xwv1 v1 0 cparasitic c=5f
 xwv2 v2 0 cparasitic c=5f
 xwv3 v3 0 cparasitic c=5f
 
-* Devices are silent in a transient, so each pair's noise is a seeded random current sized from the .noise run below, an estimate.
+* Devices are silent in a transient, so each pair's noise is a seeded random current, one value a decision, changed
+* during precharge. It is the noise of a held copy of one pair from the .noise run below, integrated up to 16 MHz
+* (the bandwidth of a 31 ns integration), and is an estimate.
 * Each screen has its own sources, so the two screens see independent noise.
-inoise0 xcore.xs0.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_corner} 0)
-inoise1 xcore.xs1.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_corner} 0)
-inoise2 xcore.xs2.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_corner} 0)
-inoise3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_corner} 0)
-itypical0 xcore.xs0.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_typical} 0)
-itypical1 xcore.xs1.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_typical} 0)
-itypical2 xcore.xs2.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_typical} 0)
-itypical3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_typical} 0)
+inoise0 xcore.xs0.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_corner} 0)
+inoise1 xcore.xs1.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_corner} 0)
+inoise2 xcore.xs2.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_corner} 0)
+inoise3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_corner} 0)
+itypical0 xcore.xs0.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_typical} 0)
+itypical1 xcore.xs1.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_typical} 0)
+itypical2 xcore.xs2.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_typical} 0)
+itypical3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_typical} 0)
 
 * noise copy of one pair, drains held at mid-ramp
 xnoise vdda vbc noise_p noise_n noise_s 0 cgu
@@ -71,11 +73,11 @@ set wr_vecnames
 * screen at the corner
 noise v(noise_out) vholdp dec 20 40k 16meg
 setplot noise2
-let sigma = sqrt(onoise_total^2 / (16e6 - 40e3) / (2 * 8e-9))
+let sigma = onoise_total
 set sigma_text = "$&sigma"
 alterparam noise_corner = $sigma_text
 reset
-tran 2n 24.5u
+tran 5n 24.5u
 wrdata corner.txt v(ck0) v(q0) v(v0) v(q1) v(v1) v(q2) v(v2) v(q3) v(v3)
 destroy all
 .endc
@@ -90,13 +92,14 @@ reset
 option temp = 27
 noise v(noise_out) vholdp dec 20 40k 16meg
 setplot noise2
-let sigma = sqrt(onoise_total^2 / (16e6 - 40e3) / (2 * 8e-9))
+let sigma = onoise_total
 set sigma_text = "$&sigma"
 alterparam noise_typical = $sigma_text
 reset
 option temp = 27
-tran 2n 24.5u
+tran 5n 24.5u
 wrdata typical.txt v(ck0) v(q0) v(v0) v(q1) v(v1) v(q2) v(v2) v(q3) v(v3)
+rusage totalcputime
 quit
 .endc
 .end

@@ -17,8 +17,8 @@ vdda vdda 0 {vdd}
 vaux vaux 0 {vdd}
 
 * reference and bias at code 3
-iiref vdda iref dc 2u
-rirefout vdda iref 10meg
+iiref vdda vbc dc 2u
+rirefout vdda vbc 10meg
 vbias_en bias_en_drive 0 {vdd}
 rbias_en bias_en_drive bias_en 1k
 vtrim0 trim0_drive 0 {vdd}
@@ -27,7 +27,7 @@ vtrim1 trim1_drive 0 {vdd}
 rtrim1 trim1_drive trimq1 1k
 vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
-xbias iref bias_en trimq0 trimq1 trimq2 vbc vbm vbn vbp vdda 0 bias
+xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
 
 * decide, 1 MHz with 1 ns edges
 vdecide decide_source 0 pulse(0 {vdd} 100n 1n 1n 499n 1u)
@@ -68,6 +68,7 @@ xload15 ck15 vaux 0 slice_clock_load
 set num_threads=1
 save v(decide) v(ck0) v(ck15) i(vdda)
 tran 0.5n 1150n
+rusage totalcputime
 quit
 .endc
 .end

@@ -2,12 +2,12 @@
 .include ../circuits/slice.spice
 .include ../circuits/bias.spice
 
-.param vdd=1.2 margin_nominal=25n
+.param vdd=1.2
 
 * supplies and reference
 vdda vdda 0 {vdd}
-iiref vdda iref dc 2u
-rirefout vdda iref 10meg
+iiref vdda vbc dc 2u
+rirefout vdda vbc 10meg
 
 * controls, code 3, through a source resistance
 vbias_en bias_en_drive 0 {vdd}
@@ -18,7 +18,7 @@ vtrim1 trim1_drive 0 {vdd}
 rtrim1 trim1_drive trimq1 1k
 vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
-xbias iref bias_en trimq0 trimq1 trimq2 vbc vbm vbn vbp vdda 0 bias
+xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
 
 * one decision, CK high from 0.5 us
 vck ck_drive 0 pwl(0 0 0.5u 0 0.501u {vdd})
@@ -35,14 +35,24 @@ xvload v 0 cparasitic c=5f
 * known imbalance, an extra sink on DP while CK is high
 iimbalance xdut.dp 0 pwl(0 0 0.5u 0 0.501u 0)
 
+* copy of a margin leg, drain at the middle of a decision, to read the injected current
+vmarginref margin_reference 0 {vdd - 0.375}
+xmarginref margin_reference vbm 0 0 sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 .csparam supply={vdd}
-.csparam unit={margin_nominal}
 
 .control
 set num_threads=1
 let cases = 0
 let errors = 0
 let flips = vector(3)
+
+* injected margin current
+tran 2n 1u
+meas tran reference_current avg i(vmarginref) from=0.6u to=0.9u
+set reference_text = "$&reference_current"
+destroy all
+let unit = -$reference_text
 let s = 0
 while s < 3
   if s = 1
@@ -129,10 +139,13 @@ end
 let offset_na = flips[0] * 1e9
 let margin_na = (flips[2] - flips[1]) / 2 * 1e9
 let margin_ratio = margin_na / (unit * 1e9)
+let injected_na = unit * 1e9
 echo "offset_na = $&offset_na"
 echo "margin_na = $&margin_na"
+echo "injected_na = $&injected_na"
 echo "margin_ratio = $&margin_ratio"
 echo "decision_errors = $&errors"
+rusage totalcputime
 quit
 .endc
 .end

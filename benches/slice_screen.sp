@@ -2,12 +2,12 @@
 .include ../circuits/slice.spice
 .include ../circuits/bias.spice
 
-.param vdd=1.2 noise_sigma=0 noise_step=8n
+.param vdd=1.2 noise_sigma=0 noise_step=1u noise_change=0.2u
 
 * supplies and reference
 vdda vdda 0 {vdd}
-iiref vdda iref dc 2u
-rirefout vdda iref 10meg
+iiref vdda vbc dc 2u
+rirefout vdda vbc 10meg
 
 * controls, code 3, through a source resistance
 vbias_en bias_en_drive 0 {vdd}
@@ -18,7 +18,7 @@ vtrim1 trim1_drive 0 {vdd}
 rtrim1 trim1_drive trimq1 1k
 vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
-xbias iref bias_en trimq0 trimq1 trimq2 vbc vbm vbn vbp vdda 0 bias
+xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
 
 * 24 decisions at 1 MHz, margin legs changed after the 8th and 16th falling edges
 vck ck_drive 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
@@ -32,9 +32,10 @@ xdut ck mp mn vbc vbm q v vdda 0 slice
 xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f
 
-* Devices are silent in a transient, so the pair's noise is injected as a seeded random current.
-* Its size comes from the .noise run below on a held copy of the current generation unit, and is an estimate.
-inoise xdut.dp 0 dc 0 trrandom(2 {noise_step} 0 {noise_sigma} 0)
+* Devices are silent in a transient, so the pair's noise is injected as a seeded random current, one value a
+* decision, changed during precharge. It is the noise of a held copy of the current generation unit from the .noise
+* run below, integrated up to 16 MHz (the bandwidth of a 31 ns integration), and is an estimate.
+inoise xdut.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_sigma} 0)
 
 * noise copy of the pair, drains held at mid-ramp
 xnoise vdda vbc noise_p noise_n noise_s 0 cgu
@@ -55,21 +56,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* pair difference current over the integration window
+* pair difference current over the decision bandwidth
 noise v(noise_out) vholdp dec 20 40k 16meg
 setplot noise2
-let band = 16e6 - 40e3
-let density = onoise_total^2 / band
-let sigma = sqrt(density / (2 * 8e-9))
+let sigma = onoise_total
 let noise_na = sigma * 1e9
 set sigma_text = "$&sigma"
 set noise_text = "$&noise_na"
 alterparam noise_sigma = $sigma_text
 reset
 
-tran 2n 24.5u
+tran 5n 24.5u
 echo "noise_na = $noise_text"
 wrdata screen.txt v(ck) v(q) v(v)
+rusage totalcputime
 quit
 .endc
 .end

@@ -76,7 +76,7 @@ def deck():
         "set wr_singlescale",
         "set wr_vecnames",
         "save vdda#branch " + " ".join(SAVED),
-        "tran 20n 70u 0 2n",
+        "tran 20n 70u 0 5n",
         "rusage totalcputime",
         "",
         "* analog power while the bias is on, reference included",

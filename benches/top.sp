@@ -123,7 +123,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdda#branch clk rst_n en decide bias_en sdo id_valid id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11 id12 id13 id14 id15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
-tran 20n 70u 0 2n
+tran 20n 70u 0 5n
 rusage totalcputime
 
 * analog power while the bias is on, reference included

@@ -19,14 +19,14 @@ def parameters(path, section):
     return found
 
 
-def main():
+def text():
     models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
     lines = ["* typical corner of the kit's libraries, written by benches/typical_corner.py", ".control"]
     for file, section in SECTIONS:
         lines += [f"alterparam {name} = {value}" for name, value in parameters(models / file, section)]
     lines.append(".endc")
-    Path(__file__).with_name("typical_corner.spice").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":
-    main()
+    Path(__file__).with_name("typical_corner.spice").write_text(text())

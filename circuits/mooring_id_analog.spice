@@ -17,18 +17,18 @@ XLTRIM0 TRIMQ0 TRIMQ0_A VDDD VSSD VDDA VSSA level_shifter
 XLTRIM1 TRIMQ1 TRIMQ1_A VDDD VSSD VDDA VSSA level_shifter
 XLTRIM2 TRIMQ2 TRIMQ2_A VDDD VSSD VDDA VSSA level_shifter
 
-XBIAS IREF BIAS_EN_A TRIMQ0_A TRIMQ1_A TRIMQ2_A VBC VBM VBN VBP VDDA VSSA bias
+XBIAS IREF BIAS_EN_A TRIMQ0_A TRIMQ1_A TRIMQ2_A VBM VBN VBP VDDA VSSA bias
 XDELAY DECIDE_A VBN VBP CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 VDDA VSSA delay_line
 
-XCORE0 CK0 CK1 CK2 CK3 MP_A MN_A VBC VBM Q0 Q1 Q2 Q3 V0 V1 V2 V3 VDDA VSSA core4
-XCORE1 CK4 CK5 CK6 CK7 MP_A MN_A VBC VBM Q4 Q5 Q6 Q7 V4 V5 V6 V7 VDDA VSSA core4
-XCORE2 CK8 CK9 CK10 CK11 MP_A MN_A VBC VBM Q8 Q9 Q10 Q11 V8 V9 V10 V11 VDDA VSSA core4
-XCORE3 CK12 CK13 CK14 CK15 MP_A MN_A VBC VBM Q12 Q13 Q14 Q15 V12 V13 V14 V15 VDDA VSSA core4
+XCORE0 CK0 CK1 CK2 CK3 MP_A MN_A IREF VBM Q0 Q1 Q2 Q3 V0 V1 V2 V3 VDDA VSSA core4
+XCORE1 CK4 CK5 CK6 CK7 MP_A MN_A IREF VBM Q4 Q5 Q6 Q7 V4 V5 V6 V7 VDDA VSSA core4
+XCORE2 CK8 CK9 CK10 CK11 MP_A MN_A IREF VBM Q8 Q9 Q10 Q11 V8 V9 V10 V11 VDDA VSSA core4
+XCORE3 CK12 CK13 CK14 CK15 MP_A MN_A IREF VBM Q12 Q13 Q14 Q15 V12 V13 V14 V15 VDDA VSSA core4
 
 * wiring between the bias, the line and the four cores
 XWMP MP_A VSSA cparasitic c=10f
 XWMN MN_A VSSA cparasitic c=10f
-XWVBC VBC VSSA cparasitic c=10f
+XWVBC IREF VSSA cparasitic c=10f
 XWVBM VBM VSSA cparasitic c=10f
 XWCK0 CK0 VSSA cparasitic c=3f
 XWCK1 CK1 VSSA cparasitic c=3f
