@@ -1,8 +1,9 @@
-* delay_taps: the delay line on its bias block, loaded as by the slices
+* delay_taps: the delay line on its bias block, driven from the controller supply through the level shifters
 .include ../circuits/delay_line.spice
 .include ../circuits/bias.spice
+.include ../circuits/level_shifter.spice
 
-.param vdd=1.2
+.param vdd=1.2 vddd=1.2
 
 * slice clock input
 * The two gates take 8 fF of charge over the swing at tt, like a slice clock input.
@@ -12,28 +13,34 @@ Xgate_p out CK VDD VDD sg13_lv_pmos w=2.7u l=0.13u as=0.918p ad=0.918p ps=6.08u 
 Xwire CK VSS cparasitic c=3f
 .ends slice_clock_load
 
-* supplies, the loads on their own so that i(vdda) is the line and its bias
+* supplies, the loads on their own so that i(vdda) is the line, its bias and the shifters
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vaux vaux 0 {vdd}
 
 * reference and bias at code 3
 iiref vdda vbc dc 2u
 rirefout vdda vbc 10meg
-vbias_en bias_en_drive 0 {vdd}
+vbias_en bias_en_drive 0 {vddd}
 rbias_en bias_en_drive bias_en 1k
-vtrim0 trim0_drive 0 {vdd}
+vtrim0 trim0_drive 0 {vddd}
 rtrim0 trim0_drive trimq0 1k
-vtrim1 trim1_drive 0 {vdd}
+vtrim1 trim1_drive 0 {vddd}
 rtrim1 trim1_drive trimq1 1k
 vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
-xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
+xlbias bias_en bias_en_a vddd 0 vdda 0 level_shifter
+xltrim0 trimq0 trimq0_a vddd 0 vdda 0 level_shifter
+xltrim1 trimq1 trimq1_a vddd 0 vdda 0 level_shifter
+xltrim2 trimq2 trimq2_a vddd 0 vdda 0 level_shifter
+xbias vbc bias_en_a trimq0_a trimq1_a trimq2_a vbm vbn vbp vdda 0 bias
 
-* decide, 1 MHz with 1 ns edges
-vdecide decide_source 0 pulse(0 {vdd} 100n 1n 1n 499n 1u)
+* decide, 1 MHz with 1 ns edges, on the controller supply
+vdecide decide_source 0 pulse(0 {vddd} 100n 1n 1n 499n 1u)
 rdecide decide_source decide 1k
+xldecide decide decide_a vddd 0 vdda 0 level_shifter
 
-xdut decide vbn vbp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdda 0 delay_line
+xdut decide_a vbn vbp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdda 0 delay_line
 
 * slice loads
 xload0 ck0 vaux 0 slice_clock_load
@@ -54,9 +61,9 @@ xload14 ck14 vaux 0 slice_clock_load
 xload15 ck15 vaux 0 slice_clock_load
 
 * edges at half the supply
-.meas tran rise_first trig v(decide) val='vdd/2' rise=1 targ v(ck0) val='vdd/2' rise=1
-.meas tran rise_last trig v(decide) val='vdd/2' rise=1 targ v(ck15) val='vdd/2' rise=1
-.meas tran fall_last trig v(decide) val='vdd/2' fall=1 targ v(ck15) val='vdd/2' fall=1
+.meas tran rise_first trig v(decide) val='vddd/2' rise=1 targ v(ck0) val='vdd/2' rise=1
+.meas tran rise_last trig v(decide) val='vddd/2' rise=1 targ v(ck15) val='vdd/2' rise=1
+.meas tran fall_last trig v(decide) val='vddd/2' fall=1 targ v(ck15) val='vdd/2' fall=1
 .meas tran vdda_current avg i(vdda) from=100n to=1100n
 .meas tran first_ns param='rise_first * 1e9'
 .meas tran last_ns param='rise_last * 1e9'

@@ -29,7 +29,7 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 | CLK | input | VDDD | 1 MHz |
 | RST_N | input | VDDD | asynchronous reset, low at power-up |
 | EN | input | VDDD | the screen starts when EN is high after reset |
-| TRIM[2:0] | input | VDDD | margin code, default 3, registered at the trigger |
+| TRIM[2:0] | input | VDDD | margin code, default 3, registered as the screen starts |
 | ID[15:0], MASK[15:0] | output | VDDD | final when ID_VALID is high, masked bits read 0 in ID |
 | SDO | output | VDDD | ID[0] to ID[15], then MASK[0] to MASK[15], one bit a cycle |
 | ID_VALID | output | VDDD | high 63 cycles after the trigger |

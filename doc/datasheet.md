@@ -1,0 +1,50 @@
+# mooring-id datasheet
+
+## Design
+
+mooring-id reads a 16-bit identity from sixteen bit slices. Each slice integrates the drain currents of a minimum-area NMOS pair (the current generation unit, CGU) on two precharged nodes, DP and DN, and a double-tail latch decides which node fell first. The pair devices sit in weak inversion at about 125 nA from a 16-finger replica fed by IREF, so a die's bit follows the local mismatch of its pair. A margin current of (TRIM + 1) x IREF/320 can be added on either side of the pair, and the controller uses it to find the bits that decide too close to balance.
+
+The macro has two supply domains. The controller and every pin except IREF are on VDDD. DECIDE, BIAS_EN, MP, MN and TRIMQ enter the analog domain through level shifters, and the slice outputs Q and V are read by the controller through buffers on VDDD. Either supply may lie anywhere from 1.08 V to 1.32 V, independently of the other.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | analog | 1.08 to 1.32 V |
+| VDDD, VSSD | supply | digital | 1.08 to 1.32 V |
+| IREF | current input | VDDA | 2 uA sunk into the macro, the gate and drain of the CGU replica |
+| CLK | input | VDDD | 1 MHz |
+| RST_N | input | VDDD | asynchronous reset, low at power-up |
+| EN | input | VDDD | enable |
+| TRIM[2:0] | input | VDDD | margin code, default 3 |
+| ID[15:0] | output | VDDD | identity, masked bits read 0 |
+| MASK[15:0] | output | VDDD | 1 for a bit that failed the screen |
+| SDO | output | VDDD | serial ID then MASK |
+| ID_VALID | output | VDDD | ID, MASK and the stream are final |
+
+## Start-up sequence
+
+The trigger is the first rising CLK edge that finds EN high with RST_N released. Edges are counted from it.
+
+| Edge | Event |
+|---|---|
+| 0 | trigger, EN enters a two-stage synchroniser |
+| 2 | BIAS_EN rises, TRIM is registered as TRIMQ and held until the next trigger |
+| 2 to 6 | bias settles, DECIDE held low |
+| 6 to 13 | eight decisions at zero margin, the first gives the reference bit |
+| 13.5 | MP rises on a falling edge, before the first plus-margin decision |
+| 14 to 21 | eight decisions with the plus margin |
+| 21.5 | MP falls and MN rises |
+| 22 to 29 | eight decisions with the minus margin |
+| 29.5 | MN falls after the last decision |
+| 30 to 61 | SDO carries ID[0] to ID[15], then MASK[0] to MASK[15], one bit a cycle, each launched on a rising edge |
+| 31 | BIAS_EN falls, a full cycle after the last DECIDE fall |
+| 63 | ID_VALID rises |
+
+Each decision lasts one CLK high phase. The delay line staggers the sixteen slice clocks by about 5 ns a tap, so the slices do not draw their current at once. The controller samples Q and V on the falling CLK edge that ends a decision, and samples V again on the next rising edge, when every slice is in precharge. A bit is masked when any of its 24 decisions differs from the reference, when V is low at a falling edge (the latch did not resolve), or when V is high at the following rising edge (the slice did not precharge). A missing IREF therefore gives a full mask rather than a false identity.
+
+EN low at any time returns the controller to idle, lowers ID_VALID and holds DECIDE low, and BIAS_EN falls a cycle after the last decision edge has left the delay line. RST_N low clears every output.
+
+## Power and area
+
+The average analog supply power during the screen, IREF included, is given in the results table of the README with the run that measured it. The area of the macro is not known yet, because the four-slice core has no layout.
