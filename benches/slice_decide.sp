@@ -4,21 +4,8 @@
 
 .param vdd=1.2
 
-* supplies and reference
 vdda vdda 0 {vdd}
-iiref vdda vbc dc 2u
-rirefout vdda vbc 10meg
-
-* controls, code 3, through a source resistance
-vbias_en bias_en_drive 0 {vdd}
-rbias_en bias_en_drive bias_en 1k
-vtrim0 trim0_drive 0 {vdd}
-rtrim0 trim0_drive trimq0 1k
-vtrim1 trim1_drive 0 {vdd}
-rtrim1 trim1_drive trimq1 1k
-vtrim2 trim2_drive 0 0
-rtrim2 trim2_drive trimq2 1k
-xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
+.include bias_fixture.spice
 
 * one decision, CK high from 0.5 us
 vck ck_drive 0 pwl(0 0 0.5u 0 0.501u {vdd})
