@@ -219,6 +219,6 @@ print vbc_mv vbm_code0_mv vbm_code3_mv vbm_code7_mv vbn_mv vbp_mv vbn_disabled_m
 print i_c_na i_c_top_na i_c_bottom_na i_m_code0_na i_m_code3_na i_m_code7_na margin_ratio_code3
 print i_starve_n_na i_starve_p_na i_vdda_ua i_vdda_off_na i_iref_ua i_total_ua
 print settle_vbc_ns settle_vbm_us settle_vbm_code0_us settle_vbn_us settle_vbp_us
-rusage totalcputime
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

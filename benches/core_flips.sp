@@ -78,7 +78,7 @@ reset
 option temp = 27
 tran 5n 24.5u
 wrdata typical.txt v(ck0) v(q0) v(v0) v(q1) v(v1) v(q2) v(v2) v(q3) v(v3)
-rusage totalcputime
+shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
 .end

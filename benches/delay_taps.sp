@@ -75,7 +75,7 @@ xload15 ck15 vaux 0 slice_clock_load
 set num_threads=1
 save v(decide) v(ck0) v(ck15) i(vdda)
 tran 0.5n 1150n
-rusage totalcputime
+shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
 .end

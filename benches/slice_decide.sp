@@ -132,7 +132,7 @@ echo "margin_na = $&margin_na"
 echo "injected_na = $&injected_na"
 echo "margin_ratio = $&margin_ratio"
 echo "decision_errors = $&errors"
-rusage totalcputime
+shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
 .end

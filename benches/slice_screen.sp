@@ -48,7 +48,7 @@ reset
 tran 5n 24.5u
 echo "noise_na = $noise_text"
 wrdata screen.txt v(ck) v(q) v(v) v(xdut.dp) v(xdut.dn)
-rusage totalcputime
+shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
 .end

@@ -115,10 +115,6 @@ aoutputs [d_decide d_mp d_mn d_bias_en d_trimq2 d_trimq1 d_trimq0 d_id15 d_id14 
 + [decide mp mn bias_en trimq2 trimq1 trimq0 id15 id14 id13 id12 id11 id10 id9 id8 id7 id6 id5 id4 id3 id2 id1 id0 mask15 mask14 mask13 mask12 mask11 mask10 mask9 mask8 mask7 mask6 mask5 mask4 mask3 mask2 mask1 mask0 sdo id_valid] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.5n t_fall=0.5n
 
-* The whole circuit is judged on its sequence, its readout and its power, not on a decision's exact threshold,
-* so it runs at the default relative tolerance, which cuts its time by a third.
-.option reltol=1e-3
-
 .csparam analog_supply={vdd}
 .csparam logic_threshold={vddd/2}
 
@@ -128,7 +124,7 @@ set wr_singlescale
 set wr_vecnames
 save vdda#branch clk rst_n en decide bias_en sdo id_valid id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11 id12 id13 id14 id15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15
 tran 20n 70u 0 5n
-rusage totalcputime
+shell sh $ROOT/benches/cpu_time.sh
 
 * analog power while the bias is on, reference included
 meas tran bias_on when v(bias_en)=$&logic_threshold rise=1

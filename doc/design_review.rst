@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was changed before design started. The second table holds the cases found by a later reading of the plan. A test or run marked *later* does not exist yet, and the part it needs is listed in ``signoff/pending``.
+The findings below came from reading the plan against the specification. Each was shown with a failing case, and the plan was changed before design started. The second table holds the cases found by a later reading of the plan. A test or run marked *later* does not exist yet, and the part it needs is listed in ``signoff/pending``.
 
 Findings on the plan
 --------------------

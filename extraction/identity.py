@@ -52,7 +52,9 @@ def read(waves, supply, period):
     valid = waveform.crossings(waves, "v(id_valid)", supply / 2, rising=True)
     if not valid:
         return None
-    launched = max(index for index, time in enumerate(rises) if time <= valid[0])
+    # ID_VALID leaves on a rising edge, but on a coarse output grid its crossing can be interpolated a little
+    # before that edge's own, so the edge is looked for up to a quarter period after it.
+    launched = max(index for index, time in enumerate(rises) if time <= valid[0] + period / 4)
     first_bit = launched - STREAM - GAP
     if first_bit <= trigger:
         raise waveform.WaveformError("id_valid rises before a whole serial stream could have left")

@@ -28,7 +28,7 @@ def slice_screen(imbalance, margin, resolve=100e-9, stuck_high=False):
     return {"time": times, "v(ck)": square(times, 0.5e-6, 24), "v(q)": q, "v(v)": v}
 
 
-def top_screen(identity, mask, decisions, trigger=6, valid_after=63, stream_error=None):
+def top_screen(identity, mask, decisions, trigger=6, valid_after=63, stream_error=None, valid_delay=1e-9):
     """Pin waveforms of one start-up screen with the controller's timing, counted from the trigger edge."""
     times = numpy.arange(0, (trigger + valid_after + 3) * PERIOD, 10e-9)
     rises = [0.5e-6 + k * PERIOD for k in range(trigger + valid_after + 3)]
@@ -46,7 +46,7 @@ def top_screen(identity, mask, decisions, trigger=6, valid_after=63, stream_erro
         start = rises[trigger + valid_after - 33 + k]
         sdo = numpy.where((times >= start) & (times < start + PERIOD), bit * SUPPLY, sdo)
     waves["v(sdo)"] = sdo
-    waves["v(id_valid)"] = numpy.where(times > rises[trigger + valid_after] + 1e-9, SUPPLY, 0.0)
+    waves["v(id_valid)"] = numpy.where(times > rises[trigger + valid_after] + valid_delay, SUPPLY, 0.0)
     for i in range(16):
         waves[f"v(id{i})"] = numpy.full_like(times, identity[i] * SUPPLY)
         waves[f"v(mask{i})"] = numpy.full_like(times, mask[i] * SUPPLY)

@@ -102,6 +102,11 @@ def test_late_id_valid_counts_more_cycles(tmp_path):
     assert readout(tmp_path, valid_after=70).cycles == 70
 
 
+def test_id_valid_sampled_just_before_its_edge_counts_that_edge(tmp_path):
+    found = readout(tmp_path, valid_delay=-12e-9)
+    assert found.valid and found.cycles == 63
+
+
 def test_serial_bit_that_differs_refuses_the_readout(tmp_path):
     assert not readout(tmp_path, stream_error=20).valid
 
