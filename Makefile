@@ -1,3 +1,6 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -6,7 +9,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all rtl generated test unit controller signoff clean
 
 all: rtl
-	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --samples 2 | tee build/top.log
+	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
 	$(PYTHON) -m extraction.summary build/signoff/mooring_id.sim.top/spec/top
 
 rtl: build/rtl/controller.vvp

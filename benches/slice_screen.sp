@@ -26,6 +26,10 @@ inoise xdut.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_sigma} 0)
 
 .include noise_copy.spice
 
+* The default charge tolerance is larger than the gate charge of any device in the slice, so the step was not cut
+* ahead of regeneration and about 1 run in 100 stopped with a time step too small. It is set to 0.1 fC here.
+.option chgtol=1e-16
+
 .meas tran fall_p when v(xdut.dp)='vdd/2' fall=1
 .meas tran fall_n when v(xdut.dn)='vdd/2' fall=1
 .meas tran skew_ns param='(fall_n - fall_p) * 1e9'

@@ -77,4 +77,4 @@ Cases from the second reading
      - Controller levels at 1.08 V enter a 1.32 V analog domain without shifting, which starves the first delay tap and leaves the BIAS_EN pull-up partly on.
      - medium
      - DECIDE, BIAS_EN, MP, MN and TRIMQ pass through level shifters into VDDA, and the controller reads Q and V through buffers on VDDD.
-     - ``delay_last_tap_vdda_high`` (VDDA 1.32 V, VDDD 1.08 V, fast and hot) and ``delay_last_tap_vddd_high`` (VDDA 1.08 V, VDDD 1.32 V, slow and cold) on the ``delay_taps`` bench, which drives DECIDE, BIAS_EN and TRIMQ from the controller supply through the shifters; the whole circuit at split supplies is *later*
+     - ``delay_last_tap_vdda_high`` (VDDA 1.32 V, VDDD 1.08 V, fast and hot) and ``delay_last_tap_vddd_high`` (VDDA 1.08 V, VDDD 1.32 V, slow and cold) on the ``delay_taps`` bench, which drives DECIDE, BIAS_EN and TRIMQ from the controller supply through the shifters, and ``id_valid_vdda_high`` and ``id_valid_vddd_high`` on the whole circuit at the same supplies

@@ -23,7 +23,14 @@ The ``top`` deck first averaged the supply current between two measured BIAS_EN 
 Time step too small at the reference node
 -----------------------------------------
 
-With Gear integration, 3 of 112 ``slice_screen`` samples stopped with ``Timestep too small`` at node ``vbc`` while a latch regenerated. A larger ``gmin`` did not help in every case. Trapezoidal integration (with a 1 TOhm shunt on every node) ran all 64 samples of the next trial, so the configuration uses it for every bench.
+With Gear integration, 3 of 112 ``slice_screen`` samples stopped with ``Timestep too small`` at node ``vbc`` while a latch regenerated. Trapezoidal integration with a 1 TOhm shunt on every node ran all 64 samples of the next trial, but a run of all 256 samples at typical stopped 3 of them in the same way, 20 to 130 ns into a decision. A 10 GOhm shunt, a damped trapezoidal rule (``xmu`` 0.45), looser ``vntol`` and ``abstol``, and Gear integration at a relative tolerance of 1e-4 each moved the stops to other samples, 1 to 8 of 256 each time.
+
+The stopped runs had taken a full 5 ns step into the start of regeneration and could not converge from the point they reached, whatever the next step. The truncation-error control had not shortened the step ahead of regeneration because ngspice's default charge tolerance, 10 fC, is larger than the gate charge of every device in a slice, so errors on device charges never counted. ``slice_screen`` sets ``chgtol`` to 0.1 fC, and all 256 samples then ran, each taking about 1.5 times the CPU time it took before. The same setting doubled the CPU time of a ``core_flips`` run and took a ``top`` run past 70 minutes, so those two benches keep the default. With the default, 27 ``core_flips`` samples at typical ran through, and the two ``top`` stops in the next note had another cause.
+
+Time step too small in the whole circuit
+----------------------------------------
+
+With the 1 TOhm shunt, 2 of 8 ``top`` runs stopped with ``Timestep too small`` and no node named, one at ss_cold at 20.2 us and one at ff_hot with VDDD 1.08 V at 14.1 us. Gear integration stopped a typical run at 12.1 us instead. The stops are repeatable and come 60 to 170 ns after a falling CLK edge. In both that were examined, a starved delay tap was switching, and the node between its NMOS switch and its starving device was crossing VSSA while Newton iteration failed to converge down to the smallest step. More iterations a time point stopped at the same place. A 10 GOhm shunt on every node, Gear integration at a relative tolerance of 1e-4, and a 2 ns step limit each ran both stops through, and the shunt was the cheapest of the three. The configuration sets the 10 GOhm shunt for every bench. It draws at most 0.13 nA from a node at 1.32 V, a thousandth of the pair current, and it is the same on DP and DN.
 
 Noise samples that set the time step
 ------------------------------------
@@ -39,3 +46,13 @@ A margin judged against its nominal value
 -----------------------------------------
 
 ``slice_decide`` first compared the effective margin with the nominal 25 nA and placed its known cases at multiples of it. The CGU and margin devices carry 1.4 to 1.8 times their nominal currents at the slice's drain voltage, because of drain-induced barrier lowering, and at ff_hot the ratio came out at 1.52 with two known cases on the wrong side. The bench now reads the injected current from a copy of a margin leg at the same bias and judges the effective margin against it, which is what the review finding on the margin switch concerns.
+
+An ID_VALID edge read one cycle early
+-------------------------------------
+
+At ff_hot with VDDA 1.32 V and VDDD 1.08 V, the ``top`` measurement refused a readout whose serial stream was right, because it sampled SDO one cycle late. The deck writes its waveforms on a 20 ns grid, and ID_VALID and CLK both rise inside one grid step, so the interpolated crossing of ID_VALID landed a few picoseconds before the crossing of the clock edge that launched it. The measurement then took the previous edge as the launching one. It now looks for the launching edge up to a quarter period after the ID_VALID crossing, and a test case places ID_VALID's crossing 10 ns before its clock's.
+
+A threshold band on the controller inputs
+-----------------------------------------
+
+A band between 30 % and 70 % of VDDD was tried on the bridges from the slice buffers to the controller, to see whether it avoided a time step too small in ``top``. Inside the band the bridge passes an unknown level, and the controller counts both the step from 0 to unknown and the step from unknown to 1 as rising clock edges, so DECIDE started three cycles early. The bridges keep a single threshold at half of VDDD.
