@@ -25,12 +25,12 @@ Time step too small at the reference node
 
 With Gear integration, 3 of 112 ``slice_screen`` samples stopped with ``Timestep too small`` at node ``vbc`` while a latch regenerated. Trapezoidal integration with a 1 TOhm shunt on every node ran all 64 samples of the next trial, but a run of all 256 samples at typical stopped 3 of them in the same way, 20 to 130 ns into a decision. A 10 GOhm shunt, a damped trapezoidal rule (``xmu`` 0.45), looser ``vntol`` and ``abstol``, and Gear integration at a relative tolerance of 1e-4 each moved the stops to other samples, 1 to 8 of 256 each time.
 
-The stopped runs had taken a full 5 ns step into the start of regeneration and could not converge from the point they reached, whatever the next step. The truncation-error control had not shortened the step ahead of regeneration because ngspice's default charge tolerance, 10 fC, is larger than the gate charge of every device in a slice, so errors on device charges never counted. ``slice_screen`` sets ``chgtol`` to 0.1 fC, and all 256 samples then ran, each taking about 1.5 times the CPU time it took before. The same setting doubled the CPU time of a ``core_flips`` run and took a ``top`` run past 70 minutes, so those two benches keep the default. With the default, 27 ``core_flips`` samples at typical ran through, and the two ``top`` stops in the next note had another cause.
+The stopped runs had taken a full 5 ns step into the start of regeneration and could not converge from the point they reached, whatever the next step. The truncation-error control had not shortened the step ahead of regeneration because ngspice's default charge tolerance, 10 fC, is larger than the gate charge of every device in a slice, so errors on device charges never counted. ``slice_screen`` sets ``chgtol`` to 0.1 fC, and all 256 samples then ran, each taking about 1.5 times the CPU time it took before. The same setting doubled the CPU time of a ``core_flips`` run and took a ``top`` run past 70 minutes, so those two benches keep the default. With the default, 27 ``core_flips`` samples at typical ran through, but in the full sign-off run 7 of the 32 ``core_flips`` runs at ss_cold stopped in the same way, while with 0.1 fC all 32 had run in a trial. Those rows stay open until the charge tolerance is set for ``core_flips`` too.
 
 Time step too small in the whole circuit
 ----------------------------------------
 
-With the 1 TOhm shunt, 2 of 8 ``top`` runs stopped with ``Timestep too small`` and no node named, one at ss_cold at 20.2 us and one at ff_hot with VDDD 1.08 V at 14.1 us. Gear integration stopped a typical run at 12.1 us instead. The stops are repeatable and come 60 to 170 ns after a falling CLK edge. In both that were examined, a starved delay tap was switching, and the node between its NMOS switch and its starving device was crossing VSSA while Newton iteration failed to converge down to the smallest step. More iterations a time point stopped at the same place. A 10 GOhm shunt on every node, Gear integration at a relative tolerance of 1e-4, and a 2 ns step limit each ran both stops through, and the shunt was the cheapest of the three. The configuration sets the 10 GOhm shunt for every bench. It draws at most 0.13 nA from a node at 1.32 V, a thousandth of the pair current, and it is the same on DP and DN.
+With the 1 TOhm shunt, 2 of 8 ``top`` runs stopped with ``Timestep too small`` and no node named, one at ss_cold at 20.2 us and one at ff_hot with VDDD 1.08 V at 14.1 us. Gear integration stopped a typical run at 12.1 us instead. The stops are repeatable and come 60 to 170 ns after a falling CLK edge. In both that were examined, a starved delay tap was switching, and the node between its NMOS switch and its starving device was crossing VSSA while Newton iteration failed to converge down to the smallest step. More iterations a time point stopped at the same place. A 10 GOhm shunt on every node, Gear integration at a relative tolerance of 1e-4, and a 2 ns step limit each ran both stops through, and the shunt was the cheapest of the three. In the full sign-off run with the shunt, 3 of the 10 ``top`` runs still stopped in the same way, at ss_cold sample 1 and at both ss_cold runs with VDDD 1.32 V, so those rows stay open. The configuration sets the 10 GOhm shunt for every bench. It draws at most 0.13 nA from a node at 1.32 V, a thousandth of the pair current, and it is the same on DP and DN.
 
 Noise samples that set the time step
 ------------------------------------
