@@ -30,7 +30,7 @@ The stopped runs had taken a full 5 ns step into the start of regeneration and c
 Time step too small in the whole circuit
 ----------------------------------------
 
-With the 1 TOhm shunt, 2 of 8 ``top`` runs stopped with ``Timestep too small`` and no node named, one at ss_cold at 20.2 us and one at ff_hot with VDDD 1.08 V at 14.1 us. Gear integration stopped a typical run at 12.1 us instead. The stops are repeatable and come 60 to 170 ns after a falling CLK edge. In both that were examined, a starved delay tap was switching, and the node between its NMOS switch and its starving device was crossing VSSA while Newton iteration failed to converge down to the smallest step. More iterations a time point stopped at the same place. A 10 GOhm shunt on every node, Gear integration at a relative tolerance of 1e-4, and a 2 ns step limit each ran both stops through, and the shunt was the cheapest of the three. In the full sign-off run with the shunt, 3 of the 10 ``top`` runs still stopped in the same way, at ss_cold sample 1 and at both ss_cold runs with VDDD 1.32 V, so those rows stay open. The configuration sets the 10 GOhm shunt for every bench. It draws at most 0.13 nA from a node at 1.32 V, a thousandth of the pair current, and it is the same on DP and DN.
+With the 1 TOhm shunt, 2 of 8 ``top`` runs stopped with ``Timestep too small`` and no node named, one at ss_cold at 20.2 us and one at ff_hot with VDDD 1.08 V at 14.1 us. Gear integration stopped a typical run at 12.1 us instead. The stops are repeatable and come 60 to 170 ns after a falling CLK edge. In both that were examined, a starved delay tap was switching, and the node between its NMOS switch and its starving device was crossing VSSA while Newton iteration failed to converge down to the smallest step. More iterations a time point stopped at the same place. A 10 GOhm shunt on every node, Gear integration at a relative tolerance of 1e-4, and a 2 ns step limit each ran both stops through, and the shunt was the cheapest of the three. In the full sign-off run with the shunt, 3 of the 10 ``top`` runs still stopped with the same message, not yet examined, at ss_cold sample 1 and at both ss_cold runs with VDDD 1.32 V, so those rows stay open. The configuration sets the 10 GOhm shunt for every bench. It draws at most 0.13 nA from a node at 1.32 V, a thousandth of the pair current, and it is the same on DP and DN.
 
 Noise samples that set the time step
 ------------------------------------

@@ -36,7 +36,23 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-RESULTS
+All figures below come from one `signoff run signoff/mooring_id.toml` (through `make test`) on the schematic, with no layout extracted. Rows that this run could not judge stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| ID valid after trigger, typical | at most 150 cycles | 63 cycles | tt, 2 samples |
+| ID valid after trigger, every corner | at most 150 cycles | 63 cycles in 5 runs, ss_cold sample 1 stopped in ngspice | tt, ss_cold, ff_hot, 2 samples each |
+| ID valid, VDDA 1.32 V and VDDD 1.08 V | at most 150 cycles | 63 cycles | ff_hot, 2 samples |
+| ID valid, VDDA 1.08 V and VDDD 1.32 V | at most 150 cycles | both runs stopped in ngspice | ss_cold, 2 samples |
+| screen power | at most 20 uW | 8.98 to 10.80 uW | tt, 2 samples |
+| ones fraction | 0.40 to 0.60 | 0.516 | tt, 256 samples |
+| masked fraction | at most 0.25 | 0.129 | tt, 256 samples |
+| core flips | 0 bits | 0 in 89 runs, 7 ss_cold runs stopped in ngspice | tt, ss_cold, ff_hot, 32 samples each |
+| effective margin ratio | 0.8 to 1.25 | 0.844 to 0.914 | every corner |
+| zero-margin flip point | within 6.7 nA | -1.10 to 0.72 nA | every corner |
+| last tap delay | at most 200 ns | 72.7 to 80.5 ns | every corner and both split supplies |
+| first tap delay | at least 1 ns | 4.30 to 5.29 ns | every corner |
+| bias static current | at most 4 uA | 2.91 to 2.97 uA | every corner |
 
 ## Sign-off
 
