@@ -10,7 +10,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: rtl
 	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
-	$(PYTHON) -m extraction.summary build/signoff/mooring_id.sim.top/spec/top
+	$(PYTHON) -m readout.summary build/signoff/mooring_id.sim.top/spec/top
 
 rtl: build/rtl/controller.vvp
 

@@ -78,3 +78,36 @@ Cases from the second reading
      - medium
      - DECIDE, BIAS_EN, MP, MN and TRIMQ pass through level shifters into VDDA, and the controller reads Q and V through buffers on VDDD.
      - ``delay_last_tap_vdda_high`` (VDDA 1.32 V, VDDD 1.08 V, fast and hot) and ``delay_last_tap_vddd_high`` (VDDA 1.08 V, VDDD 1.32 V, slow and cold) on the ``delay_taps`` bench, which drives DECIDE, BIAS_EN and TRIMQ from the controller supply through the shifters, and ``id_valid_vdda_high`` and ``id_valid_vddd_high`` on the whole circuit at the same supplies
+
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 8
+     - The margin master and the starve sink are single small devices, so their mismatch against the 16-finger replica spreads the margin current and every starve current from die to die with a log sigma near 0.8.
+     - high
+     - The master and the sink take the replica's area at its current density.
+     - *later*: ``bias_op`` and ``delay_taps`` under mismatch at every corner, with rows on the spread of the margin reference and on the last tap
+   * - 9
+     - VBM, held by one 25 nA diode, droops from 200 mV to 135 mV while the sixteen slices decide and overshoots at precharge, so the late slots decide with a fraction of their margin.
+     - high
+     - VBM is made stiff against the coupled charge.
+     - *later*: a whole-analog bench printing the droop and the effective margin of slots 0 and 15 at every corner
+   * - 10
+     - ``slice_decide`` has no mismatch, so a latch drawn too small would pass every row with an offset of zero.
+     - medium
+     - A latch offset bench under mismatch.
+     - *later*: ``latch_offset``, 32 samples at every corner
+   * - 11
+     - A ``top`` run took 41 to 46 CPU minutes and 3 of 10 stopped with a time step too small, and CI came within 10 minutes of its limit.
+     - high
+     - Not fixed. ngspice lowers the truncation error factor to 1 for every node when XSPICE devices are present, which nearly doubles the points of a ``top`` run. Looser step control for ``top`` and the slice screens was tried against the 2 ns reference, but every setting that cut the CPU time moved the time-step stops to other runs, some on rows already met. The stops are not explained at device level.
+     - trials in the design failure notes, and the CPU time of each bench in the CI log

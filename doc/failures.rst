@@ -25,7 +25,7 @@ Time step too small at the reference node
 
 With Gear integration, 3 of 112 ``slice_screen`` samples stopped with ``Timestep too small`` at node ``vbc`` while a latch regenerated. Trapezoidal integration with a 1 TOhm shunt on every node ran all 64 samples of the next trial, but a run of all 256 samples at typical stopped 3 of them in the same way, 20 to 130 ns into a decision. A 10 GOhm shunt, a damped trapezoidal rule (``xmu`` 0.45), looser ``vntol`` and ``abstol``, and Gear integration at a relative tolerance of 1e-4 each moved the stops to other samples, 1 to 8 of 256 each time.
 
-The stopped runs had taken a full 5 ns step into the start of regeneration and could not converge from the point they reached, whatever the next step. The truncation-error control had not shortened the step ahead of regeneration because ngspice's default charge tolerance, 10 fC, is larger than the gate charge of every device in a slice, so errors on device charges never counted. ``slice_screen`` sets ``chgtol`` to 0.1 fC, and all 256 samples then ran, each taking about 1.5 times the CPU time it took before. The same setting doubled the CPU time of a ``core_flips`` run and took a ``top`` run past 70 minutes, so those two benches keep the default. With the default, 27 ``core_flips`` samples at typical ran through, but in the full sign-off run 7 of the 32 ``core_flips`` runs at ss_cold stopped in the same way, while with 0.1 fC all 32 had run in a trial. Those rows stay open until the charge tolerance is set for ``core_flips`` too.
+The stopped runs had taken a full 5 ns step into the start of regeneration and could not converge from the point they reached, whatever the next step. The truncation-error control had not shortened the step ahead of regeneration because ngspice's default charge tolerance, 10 fC, is larger than the gate charge of every device in a slice, so errors on device charges never counted. ``slice_screen`` sets ``chgtol`` to 0.1 fC, and all 256 samples then ran, each taking about 1.5 times the CPU time it took before. The same setting doubled the CPU time of a ``core_flips`` run and took a ``top`` run past 70 minutes, so those two benches keep the default. With the default, 27 ``core_flips`` samples at typical ran through, but in the full sign-off run 7 of the 32 ``core_flips`` runs at ss_cold stopped in the same way, while with 0.1 fC all 32 had run in a trial. The step control of every screening bench was chosen again later, as the section on simulation cost below records.
 
 Time step too small in the whole circuit
 ----------------------------------------
@@ -56,3 +56,137 @@ A threshold band on the controller inputs
 -----------------------------------------
 
 A band between 30 % and 70 % of VDDD was tried on the bridges from the slice buffers to the controller, to see whether it avoided a time step too small in ``top``. Inside the band the bridge passes an unknown level, and the controller counts both the step from 0 to unknown and the step from unknown to 1 as rising clock edges, so DECIDE started three cycles early. The bridges keep a single threshold at half of VDDD.
+
+Simulation cost and the step control of each bench
+--------------------------------------------------
+
+A sign-off run of the first cut took 110 minutes on 8 cores. Each ``top`` run took 41 to 46 CPU minutes, and 3 of the 10 stopped with ``Timestep too small``. The trials below were run on the schematic, eight at a time on this 8-core machine, and the CPU seconds are ngspice's own count.
+
+**Where the points went.** In the ``top`` deck, most points of a decision cycle fell at the sixteen slice clock edges, each taking about 50 steps of 3 to 10 ps. The log of every ``top`` run carries the line ``Reducing trtol to 1 for xspice 'A' devices``. With any XSPICE device in the circuit, ngspice lowers the truncation error factor from 7 to 1 for every node, and an ``.option trtol`` is overridden (a trial with ``trtol=28`` gave the same 58,627 iterations to the point). Only the control variable ``xtrtol`` sets it back. The slice benches have no XSPICE device. There, the step was set by the 5 ns limit and by the clock edges, because the default charge tolerance of 10 fC lets the truncation error control ignore every device charge in a slice.
+
+**Whole circuit.** The ``top`` deck at tt, sample 1, was run to 14.5 us, which holds three and a half decision cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (trapezoidal, reltol 1e-4, unless named)
+     - CPU s
+     - Time points
+     - Iterations
+     - Outcome
+   * - first cut, 5 ns limit, trtol forced to 1
+     - 407
+     - 16,284
+     - 58,627
+     - ran
+   * - reltol 1e-3, 5 ns
+     - 303
+     - 8,190
+     - 40,537
+     - ran
+   * - reltol 1e-3, 20 ns
+     - 253
+     - 6,095
+     - 35,227
+     - ran
+   * - xtrtol 7, 5 ns
+     - 209
+     - 9,146
+     - 45,375
+     - ran
+   * - xtrtol 7, 20 ns
+     - 87
+     - 3,268
+     - 35,684
+     - stopped at 12.09 us
+   * - xtrtol 7, 100 ns
+     - 184
+     - 6,832
+     - 40,727
+     - ran; the whole run stopped at ss_cold with VDDD 1.32 V, sample 2, at 14.7 us
+   * - xtrtol 7, chgtol 1 fC, 100 ns
+     - 244
+     - 13,445
+     - 52,852
+     - ran
+   * - xtrtol 7, reltol 1e-3, 100 ns
+     - 58
+     - 1,644
+     - 12,111
+     - ran; whole runs stopped in the supply ramp at ss_cold, and at tt (392 s) the readout refused four bits whose slices changed Q after the decision
+   * - xtrtol 20, 100 ns
+     - 114
+     - 3,461
+     - 49,434
+     - stopped at 14.03 us
+   * - xtrtol 50, 100 ns
+     - 74
+     - 2,120
+     - 15,165
+     - ran; whole runs stopped in the supply ramp at ss_cold and at ff_hot with VDDD 1.08 V at 15.1 us
+   * - xtrtol 50, 10 ns
+     - 106
+     - 3,265
+     - 18,173
+     - ran, and the ss_cold supply ramp ran through
+   * - Gear, xtrtol 7, 100 ns
+     - 258
+     - 9,701
+     - 47,355
+     - ran
+   * - Gear, xtrtol 50, 100 ns
+     - 177
+     - 3,652
+     - 31,010
+     - ran; all four whole runs tried stopped
+   * - Gear, trtol 7, 100 ns, controller replaced by sources
+     - 202
+     - 9,384
+     - 45,141
+     - ran, so XSPICE itself costs about a fifth
+
+A relative tolerance of 1e-3 is not usable with these currents. It moved the zero-margin flip point of ``slice_decide`` by 13 to 20 nA and gave wrong decisions in the known cases, and in the whole circuit it let slices lose Q during precharge. ``xtrtol`` 50 with a 10 ns limit was then tried in a sign-off run, and 3 of the first 6 ``top`` runs stopped (ss_cold samples 1 and 2 at 19.1 us and 16.1 us, tt sample 2 at 20.1 us), the last on a row that the first cut met. Tighter Newton tolerances (``vntol`` 1e-8, ``abstol`` 1e-15) moved those stops but did not remove them. ``xtrtol`` 7 with the first cut's 5 ns limit, which only undoes the reduction that XSPICE makes, was then run on all ten whole-circuit cases of the sign-off configuration. It stopped ff_hot sample 1 at 12.1 us, ff_hot with VDDD 1.08 V sample 1 at 18.6 us (a row that the first cut met), ss_cold sample 1 at 14.0 us and both ss_cold runs with VDDD 1.32 V, at 17.1 us and 12.2 us. ``top`` therefore keeps the first cut's setting.
+
+**Decisions against the 2 ns reference.** ``slice_decide`` was run at tt with a 10-step bisection (0.2 nA resolution) under each setting. The reference is its own setting, trapezoidal with a 2 ns limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Zero-margin flip point, nA
+     - Margin, nA
+     - CPU s
+   * - trapezoidal, 2 ns (reference)
+     - -0.51
+     - 29.27
+     - 28.0
+   * - trapezoidal, 5 ns, default charge tolerance (first-cut screens)
+     - 2.35
+     - 31.24
+     - 15.9
+   * - trapezoidal, 100 ns, chgtol 0.1 fC
+     - -0.10
+     - 29.79
+     - 15.6
+   * - trapezoidal, 100 ns, chgtol 1 fC
+     - -0.91
+     - 29.15
+     - 12.8
+   * - Gear, 2 ns
+     - 0.10
+     - 29.98
+     - 28.4
+   * - Gear, 100 ns, chgtol 1 fC
+     - -0.10
+     - 29.98
+     - 14.7
+   * - Gear, 100 ns, default charge tolerance
+     - 14.91
+     - 27.97
+     - 11.1
+
+With the charge tolerance at 1 fC, the truncation error control itself follows the integration and the regeneration, and a 100 ns limit moves each flip point by less than 1 nA, against a tenth of the margin of 2.9 nA.
+
+**Slice screen, 32 samples.** Samples 1 to 32 of ``slice_screen`` at tt were run under the reference setting (trapezoidal, 2 ns, chgtol 0.1 fC) and under the candidates. The reference masked 6 and gave 13 ones, with a mean of 25.7 CPU seconds a run. Trapezoidal integration with a 100 ns limit stopped one sample at node ``vbc`` with chgtol 1 fC (sample 12, 10.1 s a run) and one with chgtol 0.1 fC (sample 9, 13.9 s). Gear integration with a 100 ns limit and chgtol 1 fC ran all 32 with bits and masks equal to the reference in every sample, at 12.5 s a run. In a trial of two ``core_flips`` samples at ss_cold, the first-cut setting stopped sample 2 at node ``vbc`` at 18.5 us and took 68 s for sample 1, and the Gear setting ran both with no flip at 93 s a run. In the sign-off run that followed, however, ``slice_screen`` sample 63 stopped at node ``vbc`` at 16.5 us under the Gear setting after 121 samples had run, while the first-cut setting (trapezoidal, 5 ns, chgtol 0.1 fC) had run all 256. The screening benches therefore keep the first-cut setting.
+
+**The stops.** Every stop ended with the step cut by eight down to about 1e-19 s from a point that Newton iteration could not leave, so the point reached was itself the trouble, not the step. Where ngspice named a node, it named the IREF net (``iref`` in the whole circuit with the controller replaced by sources, ``vbc`` in the slice benches). With XSPICE devices present it names none. In the whole circuit the stops fell either in the supply ramp at ss_cold, 0.67 to 1.04 us into the run with VDDA at 0.36 to 0.56 V and IREF about 0.1 V above VDDA, or inside a decision. A 100 fF capacitor on VBC let the stopped slice sample run through. A 300 fF capacitor on IREF, a PMOS mirror in place of the ideal reference, and a clock held off until the supplies settled did not remove the ramp stop. A pull-down stack of a starved tap alone, at ss and -40 C, ran through. The cause at device level is not found. Each setting that cut the CPU time also moved the stops to other runs, some of them on rows that the first cut met, so every bench keeps its first-cut step control and its cost, and the rows that stop stay open.

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from extraction import waveform  # noqa: E402
+from readout import waveform  # noqa: E402
 
 
 def decision(run, target):

@@ -64,7 +64,7 @@ def top():
 def main(argv):
     benches = {"slice_screen": slice_screen, "core_flips": core_flips, "top": top}
     if len(argv) != 2 or argv[1] not in benches:
-        sys.exit(f"usage: python3 -m extraction.post {{{','.join(benches)}}}")
+        sys.exit(f"usage: python3 -m readout.post {{{','.join(benches)}}}")
     try:
         benches[argv[1]]()
     except waveform.WaveformError as error:

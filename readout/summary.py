@@ -5,7 +5,7 @@ from pathlib import Path
 
 def main(argv):
     if len(argv) != 2:
-        sys.exit("usage: python3 -m extraction.summary RUNS_FOLDER")
+        sys.exit("usage: python3 -m readout.summary RUNS_FOLDER")
     logs = sorted(Path(argv[1]).glob("*/post.log"))
     if not logs:
         sys.exit(f"no run of the top bench under {argv[1]}")

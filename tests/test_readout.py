@@ -1,6 +1,6 @@
 import pytest
 
-from extraction import identity, screen, waveform
+from readout import identity, screen, waveform
 from tests import synthetic
 
 MARGIN = 25e-9
@@ -45,7 +45,7 @@ def test_flag_read_before_the_falling_edge_not_after(tmp_path):
 
 
 def test_resolve_time_is_measured_from_the_clock(tmp_path):
-    from extraction import post
+    from readout import post
     waves = synthetic.slice_screen(40e-9, MARGIN, resolve=123e-9)
     time = post.resolve_time(waves, "v(ck)", "v(v)", synthetic.SUPPLY)
     assert time == pytest.approx(123, abs=6)

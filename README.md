@@ -66,7 +66,7 @@ The project's sign-off is the `signoff` command, which must be installed on the 
 | `make test` | runs the unit tests, the controller smoke bench and `signoff run` on each configuration |
 | `make generated` | writes again the decks and includes that scripts in `benches/` generate |
 
-The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`. `.ci/run` installs the Python packages and calls `make test`.
+The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`. `.ci/run` installs the Python packages into a virtual environment under build/venv, calls `make test`, and prints the ngspice CPU time of each bench and the wall time of the whole run.
 
 ## Files
 
@@ -75,7 +75,7 @@ The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog,
 | circuits/ | one hand-written SPICE subcircuit a block |
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks, and the scripts that write the regular ones |
-| extraction/ | the bit-extraction measurement that the benches' post scripts use |
+| readout/ | the bit-readout measurement that the benches' post scripts use |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | unit tests of the measurement, the controller smoke bench, and their inputs in tests/cases/ |
 | doc/ | the design review table, block notes and the notes on design failures |
