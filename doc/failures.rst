@@ -145,7 +145,7 @@ A sign-off run of the first cut took 110 minutes on 8 cores. Each ``top`` run to
      - 45,141
      - ran, so XSPICE itself costs about a fifth
 
-A relative tolerance of 1e-3 is not usable with these currents. It moved the zero-margin flip point of ``slice_decide`` by 13 to 20 nA and gave wrong decisions in the known cases, and in the whole circuit it let slices lose Q during precharge. ``xtrtol`` 50 with a 10 ns limit was then tried in a sign-off run, and 3 of the first 6 ``top`` runs stopped (ss_cold samples 1 and 2 at 19.1 us and 16.1 us, tt sample 2 at 20.1 us), the last on a row that the first cut met. Tighter Newton tolerances (``vntol`` 1e-8, ``abstol`` 1e-15) moved those stops but did not remove them. ``xtrtol`` 7 with the first cut's 5 ns limit, which only undoes the reduction that XSPICE makes, was then run on all ten whole-circuit cases of the sign-off configuration. It stopped ff_hot sample 1 at 12.1 us, ff_hot with VDDD 1.08 V sample 1 at 18.6 us (a row that the first cut met), ss_cold sample 1 at 14.0 us and both ss_cold runs with VDDD 1.32 V, at 17.1 us and 12.2 us. ``top`` therefore keeps the first cut's setting.
+A relative tolerance of 1e-3 is not usable with these currents. It moved the zero-margin flip point of ``slice_decide`` by 12 to 20 nA and gave wrong decisions in the known cases, and in the whole circuit it let slices lose Q during precharge. ``xtrtol`` 50 with a 10 ns limit was then tried in a sign-off run, and 3 of the first 6 ``top`` runs stopped (ss_cold samples 1 and 2 at 19.1 us and 16.1 us, tt sample 2 at 20.1 us), the last on a row that the first cut met. Tighter Newton tolerances (``vntol`` 1e-8, ``abstol`` 1e-15) moved those stops but did not remove them. ``xtrtol`` 7 with the first cut's 5 ns limit, which only undoes the reduction that XSPICE makes, was then run on all ten whole-circuit cases of the sign-off configuration. It stopped ff_hot sample 1 at 12.1 us, ff_hot with VDDD 1.08 V sample 1 at 18.6 us (a row that the first cut met), ss_cold sample 1 at 14.0 us and both ss_cold runs with VDDD 1.32 V, at 17.1 us and 12.2 us. ``top`` therefore keeps the first cut's setting.
 
 **Decisions against the 2 ns reference.** ``slice_decide`` was run at tt with a 10-step bisection (0.2 nA resolution) under each setting. The reference is its own setting, trapezoidal with a 2 ns limit.
 
@@ -189,4 +189,4 @@ With the charge tolerance at 1 fC, the truncation error control itself follows t
 
 **Slice screen, 32 samples.** Samples 1 to 32 of ``slice_screen`` at tt were run under the reference setting (trapezoidal, 2 ns, chgtol 0.1 fC) and under the candidates. The reference masked 6 and gave 13 ones, with a mean of 25.7 CPU seconds a run. Trapezoidal integration with a 100 ns limit stopped one sample at node ``vbc`` with chgtol 1 fC (sample 12, 10.1 s a run) and one with chgtol 0.1 fC (sample 9, 13.9 s). Gear integration with a 100 ns limit and chgtol 1 fC ran all 32 with bits and masks equal to the reference in every sample, at 12.5 s a run. In a trial of two ``core_flips`` samples at ss_cold, the first-cut setting stopped sample 2 at node ``vbc`` at 18.5 us and took 68 s for sample 1, and the Gear setting ran both with no flip at 93 s a run. In the sign-off run that followed, however, ``slice_screen`` sample 63 stopped at node ``vbc`` at 16.5 us under the Gear setting after 121 samples had run, while the first-cut setting (trapezoidal, 5 ns, chgtol 0.1 fC) had run all 256. The screening benches therefore keep the first-cut setting.
 
-**The stops.** Every stop ended with the step cut by eight down to about 1e-19 s from a point that Newton iteration could not leave, so the point reached was itself the trouble, not the step. Where ngspice named a node, it named the IREF net (``iref`` in the whole circuit with the controller replaced by sources, ``vbc`` in the slice benches). With XSPICE devices present it names none. In the whole circuit the stops fell either in the supply ramp at ss_cold, 0.67 to 1.04 us into the run with VDDA at 0.36 to 0.56 V and IREF about 0.1 V above VDDA, or inside a decision. A 100 fF capacitor on VBC let the stopped slice sample run through. A 300 fF capacitor on IREF, a PMOS mirror in place of the ideal reference, and a clock held off until the supplies settled did not remove the ramp stop. A pull-down stack of a starved tap alone, at ss and -40 C, ran through. The cause at device level is not found. Each setting that cut the CPU time also moved the stops to other runs, some of them on rows that the first cut met, so every bench keeps its first-cut step control and its cost, and the rows that stop stay open.
+**The stops.** Every stop ended with the step cut by eight down to 1e-19 s or less from a point that Newton iteration could not leave, so the point reached was itself the trouble, not the step. Where ngspice named a node, it was nearly always the IREF net (``iref`` in the whole circuit, ``vbc`` in the slice benches). With XSPICE devices present it mostly names none. In the whole circuit the stops fell either in the supply ramp at ss_cold, 0.67 to 1.04 us into the run with VDDA at 0.36 to 0.56 V and IREF about 0.1 V above VDDA, or inside a decision. A 100 fF capacitor on VBC let the stopped slice sample run through. A 300 fF capacitor on IREF, a PMOS mirror in place of the ideal reference, and a clock held off until the supplies settled did not remove the ramp stop. With the controller replaced by sources, the ramp stop stayed at node ``iref`` when the sixteen slices, the margin master or the starve sink were taken off IREF one group at a time. With all three off it moved to node ``clk``, and with the sixteen replica fingers also merged into one device it ran through. A pull-down stack of a starved tap alone, at ss and -40 C, and a single device swept through zero drain voltage with its gate on a current-fed diode both ran through. The cause at device level is not found. Each setting that cut the CPU time also moved the stops to other runs, some of them on rows that the first cut met, so every bench keeps its first-cut step control and its cost, and the rows that stop stay open.
