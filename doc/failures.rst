@@ -145,7 +145,7 @@ A sign-off run of the first cut took 110 minutes on 8 cores. Each ``top`` run to
      - 45,141
      - ran, so XSPICE itself costs about a fifth
 
-A relative tolerance of 1e-3 is not usable with these currents. It moved the zero-margin flip point of ``slice_decide`` by 12 to 20 nA and gave wrong decisions in the known cases, and in the whole circuit it let slices lose Q during precharge. ``xtrtol`` 50 with a 10 ns limit was then tried in a sign-off run, and 3 of the first 6 ``top`` runs stopped (ss_cold samples 1 and 2 at 19.1 us and 16.1 us, tt sample 2 at 20.1 us), the last on a row that the first cut met. Tighter Newton tolerances (``vntol`` 1e-8, ``abstol`` 1e-15) moved those stops but did not remove them. ``xtrtol`` 7 with the first cut's 5 ns limit, which only undoes the reduction that XSPICE makes, was then run on all ten whole-circuit cases of the sign-off configuration. It stopped ff_hot sample 1 at 12.1 us, ff_hot with VDDD 1.08 V sample 1 at 18.6 us (a row that the first cut met), ss_cold sample 1 at 14.0 us and both ss_cold runs with VDDD 1.32 V, at 17.1 us and 12.2 us. ``top`` therefore keeps the first cut's setting.
+A relative tolerance of 1e-3 is not usable with these currents. It moved the zero-margin flip point of ``slice_decide`` by 12 to 20 nA and gave wrong decisions in the known cases, and in the whole circuit it let slices lose Q during precharge. ``xtrtol`` 50 with a 10 ns limit was then tried in a sign-off run, and 3 of the first 6 ``top`` runs stopped (ss_cold samples 1 and 2 at 19.1 us and 16.1 us, tt sample 2 at 20.1 us), the last on a row that the first cut met. Tighter Newton tolerances (``vntol`` 1e-8, ``abstol`` 1e-15) moved those stops but did not remove them. ``xtrtol`` 7 with the first cut's 5 ns limit, which only undoes the reduction that XSPICE makes, was then started on all ten whole-circuit cases of the sign-off configuration. It stopped ff_hot sample 1 at 12.1 us, ff_hot with VDDD 1.08 V sample 1 at 18.6 us (a row that the first cut met), ss_cold sample 1 at 14.0 us and both ss_cold runs with VDDD 1.32 V, at 17.1 us and 12.2 us, and the other five runs were ended unfinished. ``top`` therefore keeps the first cut's setting.
 
 **Decisions against the 2 ns reference.** ``slice_decide`` was run at tt with a 10-step bisection (0.2 nA resolution) under each setting. The reference is its own setting, trapezoidal with a 2 ns limit.
 
