@@ -2,8 +2,6 @@ bias block operating point, settling and supply current
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.param vdd=1.2
-
 .include ../circuits/bias.spice
 .include ../circuits/cgu.spice
 

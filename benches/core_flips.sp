@@ -2,7 +2,7 @@
 .include ../circuits/core4.spice
 .include ../circuits/bias.spice
 
-.param vdd=1.2 noise_corner=0 noise_typical=0 noise_step=1u noise_change=0.2u
+.param noise_corner=0 noise_typical=0 noise_step=1u noise_change=0.2u
 
 vdda vdda 0 {vdd}
 .include bias_fixture.spice
@@ -43,6 +43,11 @@ itypical2 xcore.xs2.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_typi
 itypical3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_typical} 0)
 
 .include noise_copy.spice
+
+* The default charge tolerance is larger than the gate charge of any device in the core, so the step was not
+* cut ahead of a latch turning regenerative, and 7 of 32 runs at ss_cold stopped with a time step too small.
+* It is set to 0.1 fC here, as in slice_screen.
+.option chgtol=1e-16
 
 .control
 set num_threads=1

@@ -3,8 +3,6 @@
 .include ../circuits/bias.spice
 .include ../circuits/level_shifter.spice
 
-.param vdd=1.2 vddd=1.2
-
 * slice clock input
 * The two gates take 8 fF of charge over the swing at tt, like a slice clock input.
 .subckt slice_clock_load CK VDD VSS

@@ -2,8 +2,6 @@
 .include ../circuits/slice.spice
 .include ../circuits/bias.spice
 
-.param vdd=1.2
-
 vdda vdda 0 {vdd}
 .include bias_fixture.spice
 

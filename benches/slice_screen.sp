@@ -2,7 +2,7 @@
 .include ../circuits/slice.spice
 .include ../circuits/bias.spice
 
-.param vdd=1.2 noise_sigma=0 noise_step=1u noise_change=0.2u
+.param noise_sigma=0 noise_step=1u noise_change=0.2u
 
 vdda vdda 0 {vdd}
 .include bias_fixture.spice

@@ -2,8 +2,6 @@
 * written by benches/top.py
 .include ../circuits/mooring_id_analog.spice
 
-.param vdd=1.2 vddd=1.2
-
 * supplies ramp from 0 V
 vdda vdda 0 pwl(0 0 2u {vdd})
 vddd vddd 0 pwl(0 0 2u {vddd})

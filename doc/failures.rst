@@ -189,4 +189,14 @@ With the charge tolerance at 1 fC, the truncation error control itself follows t
 
 **Slice screen, 32 samples.** Samples 1 to 32 of ``slice_screen`` at tt were run under the reference setting (trapezoidal, 2 ns, chgtol 0.1 fC) and under the candidates. The reference masked 6 and gave 13 ones, with a mean of 25.7 CPU seconds a run. Trapezoidal integration with a 100 ns limit stopped one sample at node ``vbc`` with chgtol 1 fC (sample 12, 10.1 s a run) and one with chgtol 0.1 fC (sample 9, 13.9 s). Gear integration with a 100 ns limit and chgtol 1 fC ran all 32 with bits and masks equal to the reference in every sample, at 12.5 s a run. In a trial of two ``core_flips`` samples at ss_cold, the first-cut setting stopped sample 2 at node ``vbc`` at 18.5 us and took 68 s for sample 1, and the Gear setting ran both with no flip at 93 s a run. In the sign-off run that followed, however, ``slice_screen`` sample 63 stopped at node ``vbc`` at 16.5 us under the Gear setting after 121 samples had run, while the first-cut setting (trapezoidal, 5 ns, chgtol 0.1 fC) had run all 256. The screening benches therefore keep the first-cut setting.
 
-**The stops.** Every stop ended with the step cut by eight down to 1e-19 s or less from a point that Newton iteration could not leave, so the point reached was itself the trouble, not the step. Where ngspice named a node, it was nearly always the IREF net (``iref`` in the whole circuit, ``vbc`` in the slice benches). With XSPICE devices present it mostly names none. In the whole circuit the stops fell either in the supply ramp at ss_cold, 0.67 to 1.04 us into the run with VDDA at 0.36 to 0.56 V and IREF about 0.1 V above VDDA, or inside a decision. A 100 fF capacitor on VBC let the stopped slice sample run through. A 300 fF capacitor on IREF, a PMOS mirror in place of the ideal reference, and a clock held off until the supplies settled did not remove the ramp stop. With the controller replaced by sources, the ramp stop stayed at node ``iref`` when the sixteen slices, the margin master or the starve sink were taken off IREF one group at a time. With all three off it moved to node ``clk``, and with the sixteen replica fingers also merged into one device it ran through. A pull-down stack of a starved tap alone, at ss and -40 C, and a single device swept through zero drain voltage with its gate on a current-fed diode both ran through. The cause at device level is not found. Each setting that cut the CPU time also moved the stops to other runs, some of them on rows that the first cut met, so every bench keeps its first-cut step control and its cost, and the rows that stop stay open.
+**The stops.** Every stop ended with the step cut by eight down to 1e-19 s or less from a point that Newton iteration could not leave, so the point reached was itself the trouble, not the step. Where ngspice named a node, it was nearly always the IREF net (``iref`` in the whole circuit, ``vbc`` in the slice benches). With XSPICE devices present it mostly names none. In the whole circuit the stops fell either in the supply ramp at ss_cold, 0.67 to 1.04 us into the run with VDDA at 0.36 to 0.56 V and IREF about 0.1 V above VDDA, or inside a decision. A 100 fF capacitor on VBC let the stopped slice sample run through. A 300 fF capacitor on IREF, a PMOS mirror in place of the ideal reference, and a clock held off until the supplies settled did not remove the ramp stop. With the controller replaced by sources, the ramp stop stayed at node ``iref`` when the sixteen slices, the margin master or the starve sink were taken off IREF one group at a time. With all three off it moved to node ``clk``, and with the sixteen replica fingers also merged into one device it ran through. A pull-down stack of a starved tap alone, at ss and -40 C, and a single device swept through zero drain voltage with its gate on a current-fed diode both ran through. Each setting that cut the CPU time also moved the stops to other runs, some of them on rows that the first cut met.
+
+**Cause of the stops.** A ``core_flips`` run at ss_cold, sample 5, stops 37 ns into its second decision after 5 CPU seconds, and it was used to find the cause. Run again with ``set ngdebug``, and with the operating point given as a nodeset so that the warnings of the operating-point search do not use up the ten that ngspice prints, its log reads ``non-convergence, node vbc is nan`` at the stop. The Newton iterate holds NaN, and the node that ngspice names is only the first node in its numbering: with the reference source written after the core, the same run stops at the same time and names ``bias_en``. The IREF net was named so often because the fixtures define it first.
+
+A NaN, once reached, stops the run whatever the step. After a failed attempt, ngspice's transient loop cuts the step by eight and starts again without restoring the solution vector. Its built-in MOS models predict a retried point from their stored states, but the kit's compiled PSP devices take their terminal voltages from the last iterate (ngspice's OSDI load passes ``CKTrhsOld`` as the previous solution), so every shorter retry begins at the same NaN. At ss and -40 C, a DC sweep of a pair-sized NMOS over -2 V to 3 V on drain and gate, and 700 operating points with random terminal voltages (up to 50 V for 400 of them and up to 1 MV for the rest), gave no NaN, and a PMOS gave NaN at 4 of 90 such points, each with a terminal 4 kV or more away. The NaN therefore follows a Newton update that runs away. An update runs away where the Jacobian is nearly singular, which happens when a latch turns regenerative during a long step: the negative conductance of the cross-coupled pair cancels the capacitors' 2C/h for a step h near 2C/gm, of the order of 0.1 ns for a few femtofarads against tens of microsiemens, while the slow approach of DP and DN lets the step grow to several nanoseconds. In the sample-5 run the step had grown from 1.4 ns to 3 ns while two latches of the core were still waiting to resolve.
+
+Three candidates were ruled out. The gate resistance that the kit's PSP card sets through RINT (100 to 700 Ohm) was set to zero in a copy of the model, and the stopped run took the same 7,388 points and stopped at the same time. The charge and the reported capacitance of a pair device agree through zero drain voltage (0.109 fF from the charge against cgd plus cgdol). Device bypass and ``itl4`` (30 and 100) changed nothing, not even the number of points before the stop.
+
+**Step control chosen.** The fix is to let the truncation error control see the device charges, so that the step is cut ahead of each regeneration. With the default charge tolerance of 10 fC every device charge in a slice is below the tolerance. ``slice_screen`` has run at 0.1 fC since the first cut. Run on samples 1 to 32 at tt, its setting (trapezoidal, 5 ns limit, chgtol 0.1 fC) gave the same bits and masks as the 2 ns reference in every sample (6 masked, 13 ones) at 18.6 CPU seconds a run against 25.7. The ``core_flips`` corner screen alone at ss_cold, seeds 1 to 16, stopped seeds 2, 5 and 16 under the first-cut setting, whose other 13 runs took 48 to 69 s of analysis time. It ran all 16 seeds both with a 2 ns limit (63 to 79 s a run) and with chgtol 0.1 fC at the 5 ns limit (65 to 103 s). ``core_flips`` takes the charge tolerance, as the slice screen does, because a step limit alone did not hold in the whole circuit: ``top`` with ``xtrtol`` 7 and a 2 ns limit stopped all four runs tried (ss_cold sample 1 at 14.0 us, both ss_cold runs with VDDD 1.32 V at 23.0 us and 12.0 us, and tt sample 1 at 25.1 us). Run through ``signoff sim`` at all three corners with 32 samples each, ``core_flips`` with the charge tolerance completed all 96 runs with 0 flips, at 105 to 161 CPU seconds a run and 12,164 s in all, against 7,503 s for the first cut's 89 complete runs and 7 stopped ones. With ``xtrtol`` 7 and chgtol 1 fC at 5 ns, ``top`` still stopped ss_cold with VDDD 1.32 V, sample 2, at 13.0 us.
+
+``top`` with ``xtrtol`` 7 and chgtol 0.1 fC at 5 ns ran through ss_cold sample 1, which stops at 26.6 us under the first-cut setting, and read 63 cycles and the same ID code at tt and ss_cold. It took 3,235 CPU seconds at tt (171,730 points) and 3,266 s at ss_cold, against 2,267 to 2,535 s for the first cut. It also ran both ss_cold runs with VDDD 1.32 V, which stop at 22.6 us and 31.1 us under the first-cut setting, in 3,382 s and 3,528 s, and each read 63 cycles. This setting completed every whole-circuit run tried, but at about 55 CPU minutes a run the ten whole-circuit runs alone take about 34,000 CPU seconds, and because signoff starts the four split-supply runs only after all the others, CI would run past its 120-minute limit. ``top`` therefore keeps the first-cut setting, and its three stopped runs stay open.
