@@ -200,3 +200,12 @@ Three candidates were ruled out. The gate resistance that the kit's PSP card set
 **Step control chosen.** The fix is to let the truncation error control see the device charges, so that the step is cut ahead of each regeneration. With the default charge tolerance of 10 fC every device charge in a slice is below the tolerance. ``slice_screen`` has run at 0.1 fC since the first cut. Run on samples 1 to 32 at tt, its setting (trapezoidal, 5 ns limit, chgtol 0.1 fC) gave the same bits and masks as the 2 ns reference in every sample (6 masked, 13 ones) at 18.6 CPU seconds a run against 25.7. The ``core_flips`` corner screen alone at ss_cold, seeds 1 to 16, stopped seeds 2, 5 and 16 under the first-cut setting, whose other 13 runs took 48 to 69 s of analysis time. It ran all 16 seeds both with a 2 ns limit (63 to 79 s a run) and with chgtol 0.1 fC at the 5 ns limit (65 to 103 s). ``core_flips`` takes the charge tolerance, as the slice screen does, because a step limit alone did not hold in the whole circuit: ``top`` with ``xtrtol`` 7 and a 2 ns limit stopped all four runs tried (ss_cold sample 1 at 14.0 us, both ss_cold runs with VDDD 1.32 V at 23.0 us and 12.0 us, and tt sample 1 at 25.1 us). Run through ``signoff sim`` at all three corners with 32 samples each, ``core_flips`` with the charge tolerance completed all 96 runs with 0 flips, at 105 to 161 CPU seconds a run and 12,164 s in all, against 7,503 s for the first cut's 89 complete runs and 7 stopped ones. With ``xtrtol`` 7 and chgtol 1 fC at 5 ns, ``top`` still stopped ss_cold with VDDD 1.32 V, sample 2, at 13.0 us.
 
 ``top`` with ``xtrtol`` 7 and chgtol 0.1 fC at 5 ns ran through ss_cold sample 1, which stops at 26.6 us under the first-cut setting, and read 63 cycles and the same ID code at tt and ss_cold. It took 3,235 CPU seconds at tt (171,730 points) and 3,266 s at ss_cold, against 2,267 to 2,535 s for the first cut. It also ran both ss_cold runs with VDDD 1.32 V, which stop at 22.6 us and 31.1 us under the first-cut setting, in 3,382 s and 3,528 s, and each read 63 cycles. This setting completed every whole-circuit run tried, but at about 55 CPU minutes a run the ten whole-circuit runs alone take about 34,000 CPU seconds, and because signoff starts the four split-supply runs only after all the others, CI would run past its 120-minute limit. ``top`` therefore keeps the first-cut setting, and its three stopped runs stay open.
+
+A relative tolerance of 1e-3 on ``top`` alone, with the truncation error factor left as XSPICE sets it, was run at ss_cold through ``signoff sim`` (``top --corner ss_cold``). It spent about 11 CPU seconds a simulated microsecond against about 36 for the first cut, but it stopped sample 1 at 13.0 us and the run with VDDD 1.32 V, sample 1, at 12.1 us, earlier than the first-cut setting does. The other runs of that trial were ended unfinished.
+
+The 30-minute budget
+--------------------
+
+At most 30 minutes on 8 cores is at most 14,400 CPU seconds, with no single run longer than 30 minutes. The last whole CI run on a fresh clone spent 39,264 ngspice CPU seconds: ``top`` 20,719 s in 10 runs of 1,012 to 2,510 s, ``core_flips`` 13,136 s in 96 runs, ``slice_screen`` 5,126 s in 256 runs, and the three block benches 283 s together. The locked rows fix those run counts. ``core_flips`` and ``slice_screen`` alone need 18,262 s, and one ``top`` run at any setting that completes it takes longer than 30 minutes.
+
+The cost of a run is set by the latch regenerations. A decision cycle holds sixteen regenerations and sixteen resets, and the truncation error control follows each of them through about 90 points, because the imbalance grows by ten or more e-folds and the step tracks the growth. Over the 64 cycles of a ``top`` run that is about 184,000 points, against the 171,730 that the completing setting took at tt, and each point evaluates about 600 compact-model devices about five times. The three kinds of attempt recorded above (a looser relative tolerance, a longer step limit with the truncation error factor restored, and Gear integration) each cut the points, and each stopped runs that the first cut completes. The budget is therefore not met with the locked rows, and the CPU time of each bench is printed by every CI run.
