@@ -104,8 +104,8 @@ Findings on the first cut
    * - 10
      - ``slice_decide`` has no mismatch, so a latch drawn too small would pass every row with an offset of zero.
      - medium
-     - A latch offset bench under mismatch.
-     - *later*: ``latch_offset``, 32 samples at every corner
+     - The ``latch_offset`` bench runs the latch and its tail clock inverter alone. DP and DN are discharged by two copies of the CGU device, with the kit's mismatch switched off on them alone (``mm_ok=0``), through a copy of the ground switch, and biased from 2 uA into a 16-finger replica as in the bias block. A gate imbalance between the two sinks is found by a 10-step bisection of 150 ns transients and read as a current from copies of the sinks whose drains sit at the middle of a decision. A CGU pair of the same sample, under mismatch, gives the pair difference at the same drain voltage. The latch is listed as a cell, so the bench takes its netlist from the library. The goal ``latch_offset_share`` holds the largest ratio of offset sigma to pair-difference sigma over the three corners to at most 0.05, one pair of rows a corner.
+     - ``signoff sim signoff/mooring_id.toml latch_offset --corner CORNER --samples 32 -j 2`` at tt, ss_cold and ff_hot, from the schematic: offset sigma 2.45, 2.31 and 3.01 nA against pair-difference sigma 224, 247 and 206 nA, ratios 0.011, 0.009 and 0.015, at 1.9 to 4.0 CPU seconds a run and about 240 for all 96. The same runs on a copy of the latch with its input pair at w=0.15u l=0.13u give 11.4, 11.8 and 12.6 nA, ratios 0.051, 0.048 and 0.061, and the goal fails.
    * - 11
      - A ``top`` run took 41 to 46 CPU minutes and 3 of 10 stopped with a time step too small, and CI came within 10 minutes of its limit.
      - high
