@@ -100,7 +100,15 @@ XLEG2C VBM trim2_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps
 XLEG2D VBM trim2_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
 
 * margin replica
-XMARGIN VBM VBM VSSA VSSA sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slice margin device
+* Every DP and DN fall couples charge into VBM through the margin devices, about 16 fC a decision, so the
+* replica carries 24 times the code current and a capacitor holds VBM within a few millivolts while the late
+* slots integrate. The fingered devices take their junction areas from the kit.
+XMARGIN VBM VBM VSSA VSSA sg13_lv_nmos w=7.2u l=2u ng=24 $ 24 slice margin devices, 24 times the gm of one
+XREPLICALEGBASE VBM margin_gate VDDA VDDA sg13_lv_pmos w=3.45u l=2u ng=23 $ 23 more margin units beside XLEGBASE
+XREPLICALEG0 VBM trim0_gate VDDA VDDA sg13_lv_pmos w=3.45u l=2u ng=23 $ 23 more copies of XLEG0A
+XREPLICALEG1 VBM trim1_gate VDDA VDDA sg13_lv_pmos w=6.9u l=2u ng=46 $ 23 more copies of XLEG1A and XLEG1B
+XREPLICALEG2 VBM trim2_gate VDDA VDDA sg13_lv_pmos w=13.8u l=2u ng=92 $ 23 more copies of XLEG2A to XLEG2D
+XVBMDECAP VBM VSSA cap_cmim w=50u l=50u $ 3.75 pF, VBM droop about 2 mV a decision, drawn over the core
 XVBMWIRE VBM VSSA cparasitic c=20f $ 16 slices of route, estimated
 
 .ends bias

@@ -99,8 +99,8 @@ Findings on the first cut
    * - 9
      - VBM, held by one 25 nA diode, droops from 200 mV to 135 mV while the sixteen slices decide and overshoots at precharge, so the late slots decide with a fraction of their margin.
      - high
-     - VBM is made stiff against the coupled charge.
-     - *later*: a whole-analog bench printing the droop and the effective margin of slots 0 and 15 at every corner
+     - The margin replica carries 24 times the code current, as 24 fingers of the slice margin device fed by 24 copies of every unit leg, and VBM has a 3.75 pF MIM capacitor to VSSA. The bias block's static current rises from 2.90 uA to 3.53 uA at tt, and VBM settles 2.45 us after BIAS_EN rises at code 3 (1.15 us before), ahead of the first margin decision 12 cycles later.
+     - ``margin_in_place`` on the whole analog circuit at every corner, with rows ``in_place_margin_first`` and ``in_place_margin_last`` on the limits of ``decide_margin``. Before the fix, slot 15 kept 0.19 to 0.24 of its margin; after it, 0.93 to 0.98 (table below).
    * - 10
      - ``slice_decide`` has no mismatch, so a latch drawn too small would pass every row with an offset of zero.
      - medium
@@ -111,3 +111,65 @@ Findings on the first cut
      - high
      - Partly fixed. A stop is a Newton iterate that reaches NaN while a latch turns regenerative during a long step, and ngspice starts every shorter retry of the kit's compiled devices from that iterate. A charge tolerance of 0.1 fC lets the truncation error control cut the step ahead of each regeneration. ``slice_screen`` had it, and ``core_flips`` now has it. ``top`` needs it together with ``xtrtol`` 7, at about 55 CPU minutes a run, which CI cannot afford, so ``top`` keeps the first-cut setting and its three stopping runs stay open. The 30-minute budget is not met.
      - the stop traced with ``set ngdebug`` and the step-control trials in the design failure notes, ``core_flips`` at every corner, and the CPU time of each bench in the CI log
+
+VBM droop in place
+------------------
+
+The ``margin_in_place`` bench drives the whole analog circuit from plain sources on the controller supply with the bias on and the margin code at 3. It runs a zero-margin decision with a known imbalance equal to the injected current on slots 0 and 15, then a plus-margin and a minus-margin decision, each a full 1 MHz cycle. The split between DN and DP of a slot is read where their mean falls through the level at which the zero-margin decision began to regenerate, and the known imbalance scales it into a current. Each margin is then given over the current of a copy of a margin leg at the settled VBM, the reference of ``slice_decide``, so the limits of ``decide_margin`` (0.8 to 1.25) apply to each. The droop is the largest fall of VBM below its settled value while DECIDE is high, and the overshoot the largest rise above it at precharge.
+
+The figures below come from the schematic, each from one run of ``signoff sim signoff/mooring_id.toml margin_in_place --corner CORNER``, before and after the fix of finding 9. A margin pair gives the plus and the minus margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - ff_hot, before
+     - ff_hot, after
+   * - VBM settled
+     - 202.4 mV
+     - 203.4 mV
+     - 313.8 mV
+     - 315.0 mV
+     - 68.2 mV
+     - 68.5 mV
+   * - VBM droop
+     - 73.3 mV
+     - 2.3 mV
+     - 61.5 mV
+     - 1.8 mV
+     - 84.6 mV
+     - 2.9 mV
+   * - VBM overshoot
+     - 70.2 mV
+     - 2.0 mV
+     - 59.5 mV
+     - 1.6 mV
+     - 85.8 mV
+     - 2.7 mV
+   * - Margin of slot 0
+     - 0.869, 0.868
+     - 0.987, 0.987
+     - 0.900, 0.897
+     - 1.014, 1.013
+     - 0.860, 0.860
+     - 0.964, 0.965
+   * - Margin of slot 15
+     - 0.203, 0.203
+     - 0.952, 0.950
+     - 0.192, 0.188
+     - 0.979, 0.963
+     - 0.239, 0.240
+     - 0.930, 0.929
+   * - ngspice CPU seconds
+     - 134
+     - 150
+     - 118
+     - 114
+     - 133
+     - 122
+
+This read agrees with the bisection of ``slice_decide``. After the fix, ``slice_decide`` gives a margin ratio of 0.984 at tt against 0.987 for slot 0 in place, where VBM barely moves before the slot decides.

@@ -8,9 +8,11 @@ IREF flows into a diode-connected replica of 16 CGU devices (w=0.15u l=0.13u eac
 
 The margin bias is a copy of the replica current. A single CGU device at VBC (the master) feeds a PMOS diode of 20 units, so each unit carries IREF/320. The master drain is held within 50 mV of VBC by a cascode, whose gate is made by a CGU device and a diode stacked and fed from VBP. Without the cascode the master would carry about 40% more than a replica device, because a minimum-length device gains current with drain voltage. The unit legs (one always on, one, two and four switched by TRIMQ0 to TRIMQ2) feed VBM, the gate of a diode-connected copy of the slice margin device (w=0.3u l=2u). A leg is turned off by pulling its gates to VDDA.
 
+VBM is the margin replica, 24 fingers of the slice margin device fed by 24 copies of every unit leg, with a 3.75 pF MIM capacitor to VSSA. Each fall and rise of DP and DN couples about 0.5 fC into VBM through every margin device, so the sixteen slices move VBM by about 16 fC in each decision and again at precharge. With a single replica finger at 25 nA and about 0.2 pF on the net, VBM fell by 73 mV while the late slots integrated, and slot 15 decided with a fifth of its margin (benches/margin_in_place.sp at tt, schematic). The replica's 24-fold current lowers the impedance of the net and the capacitor holds the charge, so VBM now moves by about 2 mV. The code current in each finger is unchanged, so the margin of a slice still follows (TRIMQ + 1) x IREF/320. The capacitor (50 um by 50 um) can be drawn in the MIM layers above the core, where it takes no device area.
+
 The starve biases come from an NMOS at VBC that sinks about 250 nA from the VBP diode (PMOS w=1u l=1u). A copy of that diode feeds the VBN diode (NMOS w=1u l=1u).
 
-VBC and VBM carry a 20 fF wire load inside the block, VBN and VBP 10 fF.
+VBC and VBM carry a 20 fF wire load inside the block, VBN and VBP 10 fF. VBM also carries the 3.75 pF capacitor.
 
 ## Ports
 
@@ -43,35 +45,37 @@ The figures below are from the schematic, simulated with benches/bias_op.sp. The
 |---|---|---|---|
 | VBC | 401 mV | 531 mV | 236 mV |
 | VBM, code 0 | 156 mV | 277 mV | 28 mV |
-| VBM, code 3 | 203 mV | 315 mV | 67 mV |
-| VBM, code 7 | 230 mV | 336 mV | 98 mV |
-| VBN | 249 mV | 348 mV | 125 mV |
-| VBP | 804 mV | 599 mV | 1044 mV |
+| VBM, code 3 | 203 mV | 315 mV | 68 mV |
+| VBM, code 7 | 231 mV | 337 mV | 99 mV |
+| VBN | 249 mV | 348 mV | 126 mV |
+| VBP | 803 mV | 599 mV | 1044 mV |
 | CGU current, drain at VDDA - 0.375 V | 179 nA | 146 nA | 224 nA |
 | CGU current, drain at VDDA | 217 nA | 182 nA | 264 nA |
 | CGU current, drain at VDDA - 0.75 V | 135 nA | 104 nA | 178 nA |
-| Margin current, code 0 | 9.6 nA | 8.7 nA | 21.3 nA |
-| Margin current, code 3 | 36.1 nA | 33.4 nA | 46.7 nA |
-| Margin current, code 7 | 69.3 nA | 64.6 nA | 79.6 nA |
-| Margin ratio, code 3 (nominal 0.2) | 0.197 | 0.213 | 0.211 |
-| Starve NMOS current | 361 nA | 354 nA | 409 nA |
-| Starve PMOS current | 268 nA | 297 nA | 266 nA |
-| VDDA current, BIAS_EN high, code 3 | 0.82 uA | 0.87 uA | 0.86 uA |
+| Margin current, code 0 | 9.7 nA | 8.9 nA | 21.5 nA |
+| Margin current, code 3 | 36.8 nA | 33.9 nA | 47.6 nA |
+| Margin current, code 7 | 70.9 nA | 65.8 nA | 81.7 nA |
+| Margin ratio, code 3 (nominal 0.2) | 0.201 | 0.216 | 0.215 |
+| Starve NMOS current | 362 nA | 354 nA | 411 nA |
+| Starve PMOS current | 269 nA | 298 nA | 268 nA |
+| VDDA current, BIAS_EN high, code 3 | 1.45 uA | 1.47 uA | 1.53 uA |
 | IREF | 2.08 uA | 2.05 uA | 2.11 uA |
-| Total static current | 2.90 uA | 2.92 uA | 2.96 uA |
-| VDDA current, BIAS_EN low | 3.4 nA | 0.3 nA | 63 nA |
-| VBC settling | 5 ns | 6 ns | 5 ns |
-| VBM settling, code 3 | 1.15 us | 1.28 us | 0.73 us |
-| VBM settling, code 0 | 2.85 us | 2.47 us | 0.96 us |
-| VBN settling | 0.16 us | 0.14 us | 0.19 us |
+| Total static current | 3.53 uA | 3.52 uA | 3.64 uA |
+| VDDA current, BIAS_EN low | 11 nA | 7.2 nA | 95 nA |
+| VBC settling | 5 ns | 7 ns | 5 ns |
+| VBM settling, code 3 | 2.45 us | 3.39 us | 1.25 us |
+| VBM settling, code 0 | 6.03 us | 5.60 us | 1.74 us |
+| VBN settling | 0.16 us | 0.13 us | 0.19 us |
 | VBP settling | 0.15 us | 0.12 us | 0.17 us |
 
-The same schematic bench was also run once at ff, 125 C, 1.08 V, at ss, -40 C, 1.32 V, at ss, 125 C, 1.08 V and at ff, -40 C, 1.32 V. Every leg worked there, the margin ratio stayed between 0.187 and 0.223, the total current stayed below 3.2 uA and VBM settled within 3.1 us at code 0.
+The same schematic bench was also run once at ff, 125 C, 1.08 V, at ss, -40 C, 1.32 V, at ss, 125 C, 1.08 V and at ff, -40 C, 1.32 V. Every leg worked there, the margin ratio stayed between 0.191 and 0.227, the total current stayed below 3.8 uA, and VBM settled within 3.3 us at code 3 and within 7.3 us at code 0.
 
 ## Limitations
 
 The CGU current in a slice is about 1.4 times IREF/16 at tt, because the replica drain sits at VBC while a slice drain sits near VDDA - 0.375 V. The margin device gains almost the same factor over the same drain voltage, so the margin ratio holds over the corners.
 
-At ff_hot VBM is only 28 mV at code 0, below the drain voltage at which the margin replica is saturated. The margin steps are then compressed (21 nA, 47 nA and 80 nA for codes 0, 3 and 7), while the default code still gives a ratio of 0.21.
+At ff_hot VBM is only 28 mV at code 0, below the drain voltage at which the margin replica is saturated. The margin steps are then compressed (21.5 nA, 47.6 nA and 81.7 nA for codes 0, 3 and 7), while the default code still gives a ratio of 0.215.
 
 The starve NMOS devices carry about 1.4 times the VBN diode current when their drains sit at mid-supply, for the same reason as the CGU devices.
+
+The VBM capacitor slows VBM after BIAS_EN rises, to at most 3.4 us at code 3 and 7.3 us at code 0 over the corners and crossings above. The controller spends four cycles settling the bias and eight on zero-margin decisions before the first decision that injects a margin, so VBM has 12 us. With BIAS_EN low the added copies of the unit legs leak into VBM, so the disabled VDDA current is 11 nA at tt and 95 nA at ff_hot.
