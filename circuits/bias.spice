@@ -32,10 +32,22 @@ XVBCWIRE IREF VSSA cparasitic c=20f $ 16 slices of route, estimated
 
 * vbp leg
 * The sink stays uncascoded because the cascode bias below is fed from VBP, so the
-* block starts from IREF alone. Its drain sits near 0.8 V, so its width is set for 250 nA at tt.
+* block starts from IREF alone. It is a stack of fingers with five times the replica's gate
+* area, so its own mismatch adds little to the starve currents. Its fingers are 0.35 um long,
+* which brings the stack near moderate inversion, so a shift of VBC from the replica's own
+* mismatch moves the starve currents about a third less than through a CGU-length device.
 XVBPSWITCH vbp_source bias_en_n VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ under 1 mV at 250 nA
 XVBPDIODE VBP VBP vbp_source VDDA sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starve device
-XVBPSINK VBP IREF VSSA VSSA sg13_lv_nmos w=0.36u l=0.13u as=0.1224p ad=0.1224p ps=1.4u pd=1.4u $ 250 nA at tt
+XVBPSINK1 VBP IREF vbp_stack1 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ three fingers, ten levels give 250 nA at tt over five times the replica's area
+XVBPSINK2 vbp_stack1 IREF vbp_stack2 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
+XVBPSINK3 vbp_stack2 IREF vbp_stack3 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
+XVBPSINK4 vbp_stack3 IREF vbp_stack4 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
+XVBPSINK5 vbp_stack4 IREF vbp_stack5 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
+XVBPSINK6 vbp_stack5 IREF vbp_stack6 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
+XVBPSINK7 vbp_stack6 IREF vbp_stack7 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
+XVBPSINK8 vbp_stack7 IREF vbp_stack8 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
+XVBPSINK9 vbp_stack8 IREF vbp_stack9 VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
+XVBPSINK10 vbp_stack9 IREF VSSA VSSA sg13_lv_nmos w=0.45u l=0.35u ng=3 as=0.108p ad=0.108p ps=2.04u pd=2.04u $ as the first level
 XVBPPULLDOWN VBP bias_en_n VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 XVBPWIRE VBP VSSA cparasitic c=10f $ delay line route, estimated
 
@@ -56,7 +68,24 @@ XCASCODEDIODE cascode_gate cascode_gate cascode_foot VSSA sg13_lv_nmos w=7u l=0.
 XCASCODEFOOT cascode_foot cascode_foot VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device, sits near IREF
 
 * margin master
-XMASTER master_drain IREF master_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+* The master is a stack of fingers with five times the replica's gate area at one replica
+* finger's current, so its mismatch against the replica stays small. A stack of CGU-length
+* fingers lacks the drain-induced barrier lowering of a single device and drifts 14% low at
+* ss_cold and 21% high at ff_hot against a replica finger, so the fingers are 0.2 um long,
+* where the stack stays within 6%.
+XMASTER1 master_drain IREF master_stack1 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ four fingers, 13 levels carry IREF/16 over five times the replica's area
+XMASTER2 master_stack1 IREF master_stack2 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER3 master_stack2 IREF master_stack3 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER4 master_stack3 IREF master_stack4 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER5 master_stack4 IREF master_stack5 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER6 master_stack5 IREF master_stack6 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER7 master_stack6 IREF master_stack7 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER8 master_stack7 IREF master_stack8 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER9 master_stack8 IREF master_stack9 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER10 master_stack9 IREF master_stack10 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER11 master_stack10 IREF master_stack11 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER12 master_stack11 IREF master_stack12 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
+XMASTER13 master_stack12 IREF master_source VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
 XMASTERSWITCH master_source BIAS_EN VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.2 mV at 125 nA, as the slice ground switch
 XMASTERCASCODE margin_gate cascode_gate master_drain VSSA sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide for 100 mV headroom at ss_cold
 XMASTERPULLUP margin_gate BIAS_EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum

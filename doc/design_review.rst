@@ -94,8 +94,8 @@ Findings on the first cut
    * - 8
      - The margin master and the starve sink are single small devices, so their mismatch against the 16-finger replica spreads the margin current and every starve current from die to die with a log sigma near 0.8.
      - high
-     - The master and the sink take the replica's area at its current density.
-     - *later*: ``bias_op`` and ``delay_taps`` under mismatch at every corner, with rows on the spread of the margin reference and on the last tap
+     - The master is a stack of 52 fingers (13 levels of four, w=0.15u l=0.2u) that carries one replica finger's current over five times the replica's gate area. The VBP sink is a stack of 30 fingers (ten levels of three, w=0.15u l=0.35u), also five times that area, whose length brings it near moderate inversion so that the replica's own mismatch moves the starve currents less. The replica's mismatch remains, and sets the floor of the margin reference spread.
+     - ``margin_reference_spread`` (sigma over mean of the code-3 leg current into the VBM diode over IREF, 32 samples at every corner, at most 0.25) read 0.71, 0.91 and 0.56 at tt, ss_cold and ff_hot before the fix and 0.19, 0.24 and 0.15 after. ``delay_last_tap_mismatch`` (``last_tap``, 32 samples at every corner, at most 200 ns) read 45 to 229 ns before, with 4 of 96 samples over the limit, and 54 to 154 ns after, both rows from ``signoff sim signoff/mooring_id.toml margin_reference last_tap``. ``signoff sim signoff/mooring_id.toml bias_op --corner tt --samples 12`` gave a code-3 margin current of 11 to 136 nA (sigma 37 nA) and a code-3 VBM of 165 to 256 mV before, and 23 to 58 nA (sigma 10 nA) and 182 to 215 mV after. All figures are from the schematic.
    * - 9
      - VBM, held by one 25 nA diode, droops from 200 mV to 135 mV while the sixteen slices decide and overshoots at precharge, so the late slots decide with a fraction of their margin.
      - high

@@ -6,9 +6,9 @@ The bias block derives every analog bias of the macro from the 2 uA reference su
 
 IREF flows into a diode-connected replica of 16 CGU devices (w=0.15u l=0.13u each). The IREF pin is the replica's gate and drain, and the slices take that net as VBC, so each CGU device carries IREF/16 when its drain sits at VBC. The replica sources are tied to VSSA because the slice ground switch drops only a fraction of a millivolt.
 
-The margin bias is a copy of the replica current. A single CGU device at VBC (the master) feeds a PMOS diode of 20 units, so each unit carries IREF/320. The master drain is held within 50 mV of VBC by a cascode, whose gate is made by a CGU device and a diode stacked and fed from VBP. Without the cascode the master would carry about 40% more than a replica device, because a minimum-length device gains current with drain voltage. The unit legs (one always on, one, two and four switched by TRIMQ0 to TRIMQ2) feed VBM, the gate of a diode-connected copy of the slice margin device (w=0.3u l=2u). A leg is turned off by pulling its gates to VDDA.
+The margin bias is a copy of the replica current. The master, a stack of fingers at VBC, feeds a PMOS diode of 20 units, so each unit carries IREF/320. The master has 13 levels of four fingers (w=0.15u l=0.2u each). It carries the current of one replica finger over five times the replica's gate area, so its threshold mismatch against the replica (3.1 mV) is well below the replica's own (7 mV). A single CGU device in its place spread the margin current from die to die with a log sigma near 0.8. The fingers are 0.2 um long because a stack of minimum-length fingers lacks the drain-induced barrier lowering of a single device and drifts from a replica finger by -14% at ss_cold and +21% at ff_hot, while 0.2 um fingers stay within 6%. The master drain is held within 50 mV of VBC by a cascode, whose gate is made by a CGU device and a diode stacked and fed from VBP, so the master sees the replica's drain voltage. The unit legs (one always on, one, two and four switched by TRIMQ0 to TRIMQ2) feed VBM, the gate of a diode-connected copy of the slice margin device (w=0.3u l=2u). A leg is turned off by pulling its gates to VDDA.
 
-The starve biases come from an NMOS at VBC that sinks about 250 nA from the VBP diode (PMOS w=1u l=1u). A copy of that diode feeds the VBN diode (NMOS w=1u l=1u).
+The starve biases come from a stack at VBC that sinks about 250 nA from the VBP diode (PMOS w=1u l=1u). A copy of that diode feeds the VBN diode (NMOS w=1u l=1u). The sink has ten levels of three fingers (w=0.15u l=0.35u each), five times the replica's gate area, so its own mismatch adds little to the starve currents. At 0.35 um the stack sits closer to moderate inversion than the replica, with a gm/I near 15/V at tt against 21/V for 0.2 um fingers, so a shift of VBC from the replica's own mismatch moves the starve currents less.
 
 VBC and VBM carry a 20 fF wire load inside the block, VBN and VBP 10 fF.
 
@@ -37,41 +37,54 @@ With BIAS_EN low, VBN is driven to VDDA and VBP to VSSA, so the delay line becom
 
 ## Operating point
 
-The figures below are from the schematic, simulated with benches/bias_op.sp. The bench feeds IREF from a 2 uA source with 10 MOhm in parallel and loads the outputs with 16 CGU pairs (ground switches closed), 32 margin devices and 16 starve devices of each type. The CGU current is taken with the drain at VDDA - 0.375 V (the middle of a decision), at VDDA and at VDDA - 0.75 V. The margin current is taken with the drain at 0.9 V, and the margin ratio at code 3 compares a margin device and a CGU device that both have their drains at VDDA - 0.375 V. The starve devices have their drains at VDDA/2. A settling time is the time from BIAS_EN rising until the load current stays within 1% of its final value.
+The figures below are from the schematic, simulated with benches/bias_op.sp (`signoff sim signoff/mooring_id.toml bias_op --corner tt,ss_cold,ff_hot --samples 0`). The bench feeds IREF from a 2 uA source with 10 MOhm in parallel and loads the outputs with 16 CGU pairs (ground switches closed), 32 margin devices and 16 starve devices of each type. The CGU current is taken with the drain at VDDA - 0.375 V (the middle of a decision), at VDDA and at VDDA - 0.75 V. The margin current is taken with the drain at 0.9 V, and the margin ratio at code 3 compares a margin device and a CGU device that both have their drains at VDDA - 0.375 V. The starve devices have their drains at VDDA/2. A settling time is the time from BIAS_EN rising until the load current stays within 1% of its final value.
 
 | Figure (schematic, benches/bias_op.sp) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | VBC | 401 mV | 531 mV | 236 mV |
-| VBM, code 0 | 156 mV | 277 mV | 28 mV |
-| VBM, code 3 | 203 mV | 315 mV | 67 mV |
-| VBM, code 7 | 230 mV | 336 mV | 98 mV |
-| VBN | 249 mV | 348 mV | 125 mV |
-| VBP | 804 mV | 599 mV | 1044 mV |
+| VBM, code 0 | 154 mV | 273 mV | 27 mV |
+| VBM, code 3 | 203 mV | 313 mV | 67 mV |
+| VBM, code 7 | 230 mV | 335 mV | 97 mV |
+| VBN | 250 mV | 347 mV | 120 mV |
+| VBP | 802 mV | 601 mV | 1051 mV |
 | CGU current, drain at VDDA - 0.375 V | 179 nA | 146 nA | 224 nA |
 | CGU current, drain at VDDA | 217 nA | 182 nA | 264 nA |
 | CGU current, drain at VDDA - 0.75 V | 135 nA | 104 nA | 178 nA |
-| Margin current, code 0 | 9.6 nA | 8.7 nA | 21.3 nA |
-| Margin current, code 3 | 36.1 nA | 33.4 nA | 46.7 nA |
-| Margin current, code 7 | 69.3 nA | 64.6 nA | 79.6 nA |
-| Margin ratio, code 3 (nominal 0.2) | 0.197 | 0.213 | 0.211 |
-| Starve NMOS current | 361 nA | 354 nA | 409 nA |
-| Starve PMOS current | 268 nA | 297 nA | 266 nA |
-| VDDA current, BIAS_EN high, code 3 | 0.82 uA | 0.87 uA | 0.86 uA |
+| Margin current, code 0 | 9.2 nA | 7.5 nA | 21.1 nA |
+| Margin current, code 3 | 36.3 nA | 31.8 nA | 46.0 nA |
+| Margin current, code 7 | 70.6 nA | 62.9 nA | 78.5 nA |
+| Margin ratio, code 3 (nominal 0.2) | 0.198 | 0.203 | 0.208 |
+| Starve NMOS current | 368 nA | 339 nA | 371 nA |
+| Starve PMOS current | 275 nA | 284 nA | 237 nA |
+| VDDA current, BIAS_EN high, code 3 | 0.84 uA | 0.84 uA | 0.78 uA |
 | IREF | 2.08 uA | 2.05 uA | 2.11 uA |
-| Total static current | 2.90 uA | 2.92 uA | 2.96 uA |
-| VDDA current, BIAS_EN low | 3.4 nA | 0.3 nA | 63 nA |
-| VBC settling | 5 ns | 6 ns | 5 ns |
-| VBM settling, code 3 | 1.15 us | 1.28 us | 0.73 us |
-| VBM settling, code 0 | 2.85 us | 2.47 us | 0.96 us |
-| VBN settling | 0.16 us | 0.14 us | 0.19 us |
-| VBP settling | 0.15 us | 0.12 us | 0.17 us |
+| Total static current | 2.92 uA | 2.89 uA | 2.89 uA |
+| VDDA current, BIAS_EN low | 10.7 nA | 6.8 nA | 71 nA |
+| VBC settling | 6 ns | 9 ns | 12 ns |
+| VBM settling, code 3 | 1.14 us | 1.43 us | 0.75 us |
+| VBM settling, code 0 | 3.05 us | 3.78 us | 0.97 us |
+| VBN settling | 0.17 us | 0.14 us | 0.21 us |
+| VBP settling | 0.15 us | 0.13 us | 0.19 us |
 
-The same schematic bench was also run once at ff, 125 C, 1.08 V, at ss, -40 C, 1.32 V, at ss, 125 C, 1.08 V and at ff, -40 C, 1.32 V. Every leg worked there, the margin ratio stayed between 0.187 and 0.223, the total current stayed below 3.2 uA and VBM settled within 3.1 us at code 0.
+The same schematic bench was also run once at ff, 125 C, 1.08 V, at ss, -40 C, 1.32 V, at ss, 125 C, 1.08 V and at ff, -40 C, 1.32 V (`--corner ff_hot --at vdd=1.08`, `--corner ss_cold --at vdd=1.32`, `--corner ss_cold --at temp=125` and `--corner ff_hot --at temp=-40`). Every leg worked there, the margin ratio stayed between 0.179 and 0.233, the total current stayed at or below 3.22 uA and VBM settled within 3.8 us at code 0. The highest current is at ff, -40 C, where the 0.35 um sink fingers carry the most and the starve NMOS current reaches 509 nA.
+
+## Mismatch
+
+The margin current and the starve currents are copied from VBC, so from die to die they follow the mismatch of the master and the sink against the replica, and the replica's own mismatch, which moves VBC for every copy at once. Two rows hold that spread over 32 mismatch samples at every corner. The margin reference is the leg current into the VBM diode at code 3 over IREF, which leaves out each slice's own margin device. benches/last_tap.sp is a lean copy of benches/delay_taps.sp with one DECIDE rising edge, BIAS_EN and TRIMQ held at the VDDA level, and a stop 230 ns after the edge, so a later last tap gives no figure and fails.
+
+| Row (schematic, 32 samples) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| margin_reference_spread, sigma over mean of the code-3 margin reference (benches/margin_reference.sp) | at most 0.25 | 0.194 | 0.242 | 0.150 |
+| delay_last_tap_mismatch, DECIDE rising to CK15 rising in every sample (benches/last_tap.sp) | at most 200 ns | 54 to 137 ns | 56 to 154 ns | 69 to 145 ns |
+
+The replica sets the floor of the margin reference spread. In copies of the block with the kit's mm_ok=0 on every other device, the spread at ss_cold over 128 samples is 0.20 with mismatch on the replica alone, 0.08 on the master alone and 0.07 on the margin legs alone, so a larger master would gain little. The whole block gives 0.224 at ss_cold over 128 samples (`signoff sim signoff/mooring_id.toml margin_reference --corner ss_cold --samples 128`). The 32-sample row at ss_cold is therefore within its own sampling error, about 13%, of the limit, and a change elsewhere in the netlist that reorders the mismatch draws can move it by that much. The replica's mismatch cancels in the ratio of the margin to the CGU current of the same die, which is what sets the masked share.
 
 ## Limitations
 
 The CGU current in a slice is about 1.4 times IREF/16 at tt, because the replica drain sits at VBC while a slice drain sits near VDDA - 0.375 V. The margin device gains almost the same factor over the same drain voltage, so the margin ratio holds over the corners.
 
-At ff_hot VBM is only 28 mV at code 0, below the drain voltage at which the margin replica is saturated. The margin steps are then compressed (21 nA, 47 nA and 80 nA for codes 0, 3 and 7), while the default code still gives a ratio of 0.21.
+At ff_hot VBM is only 27 mV at code 0, below the drain voltage at which the margin replica is saturated. The margin steps are then compressed (21 nA, 46 nA and 79 nA for codes 0, 3 and 7), while the default code still gives a ratio of 0.21.
 
 The starve NMOS devices carry about 1.4 times the VBN diode current when their drains sit at mid-supply, for the same reason as the CGU devices.
+
+The stacked master and sink follow a replica finger less closely over the corners than the single devices of the first cut. Against the first cut on the same bench, the code-3 margin current moved by +1.2%, -2.2% and -2.8% at tt, ss_cold and ff_hot, and the starve NMOS current by +1.8%, -4.4% and -9.8%. The last tap of benches/delay_taps.sp moved from 73.2, 72.7 and 80.4 ns to 72.0, 75.2 and 89.2 ns. The gates of both stacks add to the load on IREF, so VBC now settles in 6 to 12 ns.
