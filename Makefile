@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl generated test unit controller signoff clean
+.PHONY: all rtl generated test unit controller signoff crossings clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
@@ -38,6 +38,17 @@ signoff: rtl
 	@status=0; for config in $(CONFIGURATIONS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# The table is written even when a row misses, and the target then fails.
+CROSSING_BENCHES := slice_decide latch_offset delay_taps bias_op margin_in_place
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,ff_hot_passives_wcs,ss_cold_passives_bcs
+CROSSING_COMMAND := $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings
+
+crossings:
+	mkdir -p build
+	status=0; $(CROSSING_COMMAND) | tee build/crossings.log || status=$$?; \
+	$(PYTHON) benches/crossings.py build/crossings.log build/crossings/spec/values.csv "$(CROSSING_COMMAND)" > doc/crossings.md; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -66,6 +66,7 @@ The project's sign-off is the `signoff` command, which must be installed on the 
 | `make` | builds the controller for d_cosim and runs the whole circuit on transistors at typical for two mismatch samples, then prints one die's ID and MASK |
 | `make test` | runs the unit tests, the controller smoke bench and `signoff run` on each configuration |
 | `make generated` | writes again the decks and includes that scripts in `benches/` generate |
+| `make crossings` | runs each block's shortest bench at the crossings of process, supply and temperature and with the passives against the devices, outside CI, and writes the results into doc/crossings.md |
 
 The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`. `.ci/run` installs the Python packages into a virtual environment under build/venv, calls `make test`, and prints the ngspice CPU time of each bench and the wall time of the whole run.
 

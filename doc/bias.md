@@ -44,42 +44,44 @@ The figures below are from the schematic, simulated with benches/bias_op.sp (`si
 | Figure (schematic, benches/bias_op.sp) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | VBC | 401 mV | 531 mV | 236 mV |
-| VBM, code 0 | 154 mV | 273 mV | 27 mV |
-| VBM, code 3 | 203 mV | 313 mV | 67 mV |
-| VBM, code 7 | 230 mV | 335 mV | 97 mV |
+| VBM, code 0 | 156 mV | 277 mV | 28 mV |
+| VBM, code 3 | 204 mV | 314 mV | 67 mV |
+| VBM, code 7 | 231 mV | 336 mV | 97 mV |
 | VBN | 250 mV | 347 mV | 120 mV |
 | VBP | 802 mV | 601 mV | 1051 mV |
 | CGU current, drain at VDDA - 0.375 V | 179 nA | 146 nA | 224 nA |
 | CGU current, drain at VDDA | 217 nA | 182 nA | 264 nA |
 | CGU current, drain at VDDA - 0.75 V | 135 nA | 104 nA | 178 nA |
-| Margin current, code 0 | 9.2 nA | 7.5 nA | 21.1 nA |
-| Margin current, code 3 | 36.3 nA | 31.8 nA | 46.0 nA |
-| Margin current, code 7 | 70.6 nA | 62.9 nA | 78.5 nA |
-| Margin ratio, code 3 (nominal 0.2) | 0.198 | 0.203 | 0.208 |
+| Margin current, code 0 | 9.9 nA | 8.7 nA | 21.2 nA |
+| Margin current, code 3 | 37.2 nA | 33.2 nA | 46.3 nA |
+| Margin current, code 7 | 71.7 nA | 64.4 nA | 79.1 nA |
+| Margin ratio, code 3 (nominal 0.2) | 0.203 | 0.212 | 0.209 |
 | Starve NMOS current | 368 nA | 339 nA | 371 nA |
 | Starve PMOS current | 275 nA | 284 nA | 237 nA |
-| VDDA current, BIAS_EN high, code 3 | 0.84 uA | 0.84 uA | 0.78 uA |
+| VDDA current, BIAS_EN high, code 3 | 1.47 uA | 1.42 uA | 1.42 uA |
 | IREF | 2.08 uA | 2.05 uA | 2.11 uA |
-| Total static current | 2.92 uA | 2.89 uA | 2.89 uA |
-| VDDA current, BIAS_EN low | 10.7 nA | 6.8 nA | 71 nA |
+| Total static current | 3.55 uA | 3.47 uA | 3.53 uA |
+| VDDA current, BIAS_EN low | 11.2 nA | 7.2 nA | 95.0 nA |
 | VBC settling | 6 ns | 9 ns | 12 ns |
-| VBM settling, code 3 | 1.14 us | 1.43 us | 0.75 us |
-| VBM settling, code 0 | 3.05 us | 3.78 us | 0.97 us |
+| VBM settling, code 3 | 2.43 us | 3.46 us | 1.29 us |
+| VBM settling, code 0 | 5.98 us | 5.72 us | 1.76 us |
 | VBN settling | 0.17 us | 0.14 us | 0.21 us |
 | VBP settling | 0.15 us | 0.13 us | 0.19 us |
 
-The same schematic bench was also run once at ff, 125 C, 1.08 V, at ss, -40 C, 1.32 V, at ss, 125 C, 1.08 V and at ff, -40 C, 1.32 V (`--corner ff_hot --at vdd=1.08`, `--corner ss_cold --at vdd=1.32`, `--corner ss_cold --at temp=125` and `--corner ff_hot --at temp=-40`). Every leg worked there, the margin ratio stayed between 0.179 and 0.233, the total current stayed at or below 3.22 uA and VBM settled within 3.8 us at code 0. The highest current is at ff, -40 C, where the 0.35 um sink fingers carry the most and the starve NMOS current reaches 509 nA.
+The bench also runs at the crossings of process, supply and temperature and with the passives against the devices, through `make crossings`, whose results stand in the crossings notes. At ff, -40 C, 1.32 V the block draws 4.01 uA, just over the 4 uA of bias_static, because the stacked starve sink carries its most there (509 nA in the starve NMOS devices) and the 24-finger margin replica adds about 0.6 uA at code 3.
 
 ## Mismatch
 
 The margin current and the starve currents are copied from VBC, so from die to die they follow the mismatch of the master and the sink against the replica, and the replica's own mismatch, which moves VBC for every copy at once. Two rows hold that spread over 32 mismatch samples at every corner. The margin reference is the leg current into the VBM diode at code 3 over IREF, which leaves out each slice's own margin device. benches/last_tap.sp is a lean copy of benches/delay_taps.sp with one DECIDE rising edge, BIAS_EN and TRIMQ held at the VDDA level, and a stop 230 ns after the edge, so a later last tap gives no figure and fails.
 
+The figures below come from `signoff sim signoff/mooring_id.toml bias_op margin_reference last_tap margin_in_place -j 8` on the schematic.
+
 | Row (schematic, 32 samples) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| margin_reference_spread, sigma over mean of the code-3 margin reference (benches/margin_reference.sp) | at most 0.25 | 0.194 | 0.242 | 0.150 |
-| delay_last_tap_mismatch, DECIDE rising to CK15 rising in every sample (benches/last_tap.sp) | at most 200 ns | 54 to 137 ns | 56 to 154 ns | 69 to 145 ns |
+| margin_reference_spread, sigma over mean of the code-3 margin reference (benches/margin_reference.sp) | at most 0.25 | 0.193 | 0.241 | 0.149 |
+| delay_last_tap_mismatch, DECIDE rising to CK15 rising in every sample (benches/last_tap.sp) | at most 200 ns | 54 to 129 ns | 57 to 147 ns | 70 to 138 ns |
 
-The replica sets the floor of the margin reference spread. In copies of the block with the kit's mm_ok=0 on every other device, the spread at ss_cold over 128 samples is 0.20 with mismatch on the replica alone, 0.08 on the master alone and 0.07 on the margin legs alone, so a larger master would gain little. The whole block gives 0.224 at ss_cold over 128 samples (`signoff sim signoff/mooring_id.toml margin_reference --corner ss_cold --samples 128`). The 32-sample row at ss_cold is therefore within its own sampling error, about 13%, of the limit, and a change elsewhere in the netlist that reorders the mismatch draws can move it by that much. The replica's mismatch cancels in the ratio of the margin to the CGU current of the same die, which is what sets the masked share.
+The replica sets the floor of the margin reference spread. In copies of the block with the kit's mm_ok=0 on every device but one group, the spread at ss_cold over 128 samples is 0.20 with mismatch on the replica alone and 0.08 on the master alone, so a larger master would gain little. The whole block gives 0.224 at ss_cold over 128 samples (`signoff sim signoff/mooring_id.toml margin_reference --corner ss_cold --samples 128`). The 32-sample row at ss_cold is therefore within its own sampling error, about 13%, of the limit, and a change elsewhere in the netlist that reorders the mismatch draws can move it by that much. The replica's mismatch cancels in the ratio of the margin to the CGU current of the same die, which is what sets the masked share.
 
 ## Limitations
 
@@ -89,6 +91,6 @@ At ff_hot VBM is only 28 mV at code 0, below the drain voltage at which the marg
 
 The starve NMOS devices carry about 1.4 times the VBN diode current when their drains sit at mid-supply, for the same reason as the CGU devices.
 
-The VBM capacitor slows VBM after BIAS_EN rises, to at most 3.4 us at code 3 and 7.3 us at code 0 over the corners and crossings above. The controller spends four cycles settling the bias and eight on zero-margin decisions before the first decision that injects a margin, so VBM has 12 us. With BIAS_EN low the added copies of the unit legs leak into VBM, so the disabled VDDA current is 11 nA at tt and 95 nA at ff_hot.
+The VBM capacitor slows VBM after BIAS_EN rises, to at most 3.5 us at code 3 and 8.2 us at code 0 over the corners and the crossings. The controller spends four cycles settling the bias and eight on zero-margin decisions before the first decision that injects a margin, so VBM has 12 us. With BIAS_EN low the added copies of the unit legs leak into VBM, so the disabled VDDA current is 11 nA at tt and 95 nA at ff_hot.
 
 The stacked master and sink follow a replica finger less closely over the corners than the single devices of the first cut. Against the first cut on the same bench, the code-3 margin current moved by +1.2%, -2.2% and -2.8% at tt, ss_cold and ff_hot, and the starve NMOS current by +1.8%, -4.4% and -9.8%. The last tap of benches/delay_taps.sp moved from 73.2, 72.7 and 80.4 ns to 72.0, 75.2 and 89.2 ns. The gates of both stacks add to the load on IREF, so VBC now settles in 6 to 12 ns.
