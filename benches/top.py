@@ -1,4 +1,4 @@
-"""Write top.sp, the whole-macro deck, whose buffer rows and bridge vectors are regular."""
+"""Write top.sp, the whole-macro deck, whose buffer rows and bridge vectors are regular, and its two split-supply copies."""
 
 from pathlib import Path
 
@@ -93,5 +93,24 @@ def deck():
     return "\n".join(lines) + "\n"
 
 
+# VDDD at the other end of its range from VDDA, each copy run at the corner whose VDDA it crosses
+SPLIT = {
+    "top_vdda_high": ("VDDA 1.32 V and VDDD 1.08 V, run at ff_hot", "1.08"),
+    "top_vddd_high": ("VDDA 1.08 V and VDDD 1.32 V, run at ss_cold", "1.32"),
+}
+
+
+def split_deck(name):
+    """The top deck with VDDD held at a fixed level, which the readout takes from the saved v(vddd)."""
+    about, volts = SPLIT[name]
+    text = deck().replace("{vddd}", "{controller_supply}").replace("{vddd/2}", "{controller_supply/2}")
+    text = text.replace("save vdda#branch ", "save vdda#branch vddd ")
+    text = text.replace("linearize ", "linearize vddd ").replace("wrdata top.txt ", "wrdata top.txt v(vddd) ")
+    text = text.replace("* supplies ramp from 0 V", f".param controller_supply={volts}\n\n* supplies ramp from 0 V", 1)
+    return f"* {name}: the top deck with {about}\n" + text.split("\n", 1)[1]
+
+
 if __name__ == "__main__":
     Path(__file__).with_name("top.sp").write_text(deck())
+    for name in SPLIT:
+        Path(__file__).with_name(f"{name}.sp").write_text(split_deck(name))

@@ -209,3 +209,13 @@ The 30-minute budget
 At most 30 minutes on 8 cores is at most 14,400 CPU seconds, with no single run longer than 30 minutes. The last whole CI run on a fresh clone spent 39,264 ngspice CPU seconds: ``top`` 20,719 s in 10 runs of 1,012 to 2,510 s, ``core_flips`` 13,136 s in 96 runs, ``slice_screen`` 5,126 s in 256 runs, and the three block benches 283 s together. The locked rows fix those run counts. ``core_flips`` and ``slice_screen`` alone need 18,262 s, and one ``top`` run at any setting that completes it takes longer than 30 minutes.
 
 The cost of a run is set by the latch regenerations. A decision cycle holds sixteen regenerations and sixteen resets, and the truncation error control follows each of them through about 90 points, because the imbalance grows by ten or more e-folds and the step tracks the growth. Over the 64 cycles of a ``top`` run that is about 184,000 points, against the 171,730 that the completing setting took at tt, and each point evaluates about 600 compact-model devices about five times. The three kinds of attempt recorded above (a looser relative tolerance, a longer step limit with the truncation error factor restored, and Gear integration) each cut the points, and each stopped runs that the first cut completes. The budget is therefore not met with the locked rows, and the CPU time of each bench is printed by every CI run.
+
+Split-supply runs at the end of the sign-off run
+------------------------------------------------
+
+The two split-supply rows were first written on the ``top`` bench with ``at = {vddd = ...}``, and signoff starts such runs only after every other run has started. Four whole-circuit runs of about 48 minutes each would then run alone on four of the eight cores at the end. The sign-off run of the repaired bias block had not started them 86 minutes in, when it was ended unfinished, so it would have taken about 135 minutes, an estimate from the CPU times of its finished runs. The rows now run on two copies of the ``top`` deck, written by benches/top.py, that hold VDDD at 1.08 V or 1.32 V and save it for the readout, so the runs are queued with the others. Each copy differs from ``top`` only in the controller supply, which a unit test checks, and its deck equals the one that ``at`` produced apart from the parameter's name.
+
+Simulation cost of the stacked bias devices
+-------------------------------------------
+
+The margin master and the starve sink became stacks of 13 and 10 levels to bring their area to five times the replica's. In the next sign-off run a ``slice_screen`` run took 27 CPU seconds against 20 before, a ``core_flips`` run about 180 against 137, and a whole-circuit run 2,756 to 2,970 against 2,267 to 2,535. Two ``slice_screen`` samples at tt, run side by side with single devices in place of the stacks, took 24 and 26 s against 32 s with the stacks, so most of the rise comes from the stacks. Their internal nodes carry the master and sink currents through very small capacitances, and every clock edge that moves VBC moves them too.

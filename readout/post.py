@@ -47,8 +47,11 @@ def core_flips():
 
 
 def top():
-    supply_volts = float(os.environ["SIGNOFF_VDDD"])
-    readout = identity.read(waveform.read(folder() / "top.txt"), supply_volts, PERIOD)
+    waves = waveform.read(folder() / "top.txt")
+
+    # The split-supply decks hold VDDD away from the corner's level and save it.
+    supply_volts = float(waves["v(vddd)"][-1]) if "v(vddd)" in waves else float(os.environ["SIGNOFF_VDDD"])
+    readout = identity.read(waves, supply_volts, PERIOD)
     if readout is None:
         print("id_valid never rose")
         return
