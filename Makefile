@@ -34,10 +34,15 @@ build/rtl/controller_smoke: rtl/controller.sv tests/cases/controller_smoke_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# The configurations run side by side, and each log is printed whole once all have ended.
 signoff: rtl
-	@status=0; for config in $(CONFIGURATIONS); do \
-		$(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGURATIONS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGURATIONS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # The table is written even when a row misses, and the target then fails.
 CROSSING_BENCHES := slice_decide latch_offset delay_taps bias_op margin_in_place

@@ -213,9 +213,42 @@ The cost of a run is set by the latch regenerations. A decision cycle holds sixt
 Split-supply runs at the end of the sign-off run
 ------------------------------------------------
 
-The two split-supply rows were first written on the ``top`` bench with ``at = {vddd = ...}``, and signoff starts such runs only after every other run has started. Four whole-circuit runs of about 48 minutes each would then run alone on four of the eight cores at the end. The sign-off run of the repaired bias block had not started them 86 minutes in, when it was ended unfinished, so it would have taken about 135 minutes, an estimate from the CPU times of its finished runs. The rows now run on two copies of the ``top`` deck, written by benches/top.py, that hold VDDD at 1.08 V or 1.32 V and save it for the readout, so the runs are queued with the others. Each copy differs from ``top`` only in the controller supply, which a unit test checks, and its deck equals the one that ``at`` produced apart from the parameter's name.
+The two split-supply rows were first written on the ``top`` bench with ``at = {vddd = ...}``, and signoff starts such runs only after every other run has started. Four whole-circuit runs of about 48 minutes each would then run alone on four of the eight cores at the end. The sign-off run of the repaired bias block had not started them 86 minutes in, when it was ended unfinished, so it would have taken about 135 minutes, an estimate from the CPU times of its finished runs.
+
+The rows then moved to two copies of the ``top`` deck, written by benches/top.py, that hold VDDD at 1.08 V or 1.32 V and save it for the readout. Each copy differs from ``top`` only in the controller supply, which a unit test checks, and its deck equals the one that ``at`` produced apart from the parameter's name. Within one configuration, however, signoff queues the runs in the order of the rows, with the specification's rows first, so the copies still waited behind the 256 ``slice_screen`` and 96 ``core_flips`` runs. The split-supply rows therefore have a configuration of their own, signoff/split_supplies.toml, with the same two corners as the specification, and ``make test`` runs it beside the main one.
 
 Simulation cost of the stacked bias devices
 -------------------------------------------
 
 The margin master and the starve sink became stacks of 13 and 10 levels to bring their area to five times the replica's. In the next sign-off run a ``slice_screen`` run took 27 CPU seconds against 20 before, a ``core_flips`` run about 180 against 137, and a whole-circuit run 2,756 to 2,970 against 2,267 to 2,535. Two ``slice_screen`` samples at tt, run side by side with single devices in place of the stacks, took 24 and 26 s against 32 s with the stacks, so most of the rise comes from the stacks. Their internal nodes carry the master and sink currents through very small capacitances, and every clock edge that moves VBC moves them too.
+
+Fewer instances in the bias block
+---------------------------------
+
+The bias block holds 100 compact-model instances against 32 in a slice, so it is two thirds of the ``slice_screen`` circuit and a third of the ``core_flips`` circuit. Four ways to make it cheaper were tried with ``signoff sim``, eight runs at a time on one 8-core machine, against the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench and samples
+     - Result against the design as it stands
+     - Outcome
+   * - master and starve sink as single devices of the stacks' gate area (w 2.4 um, l 2.6 um, 4 fingers, and w 1.35 um, l 3.5 um, 3 fingers)
+     - ``slice_screen``, tt, samples 1 to 8
+     - 41.4 CPU s a run against 49.5 s, but all 8 samples masked, because the long master carries far more than IREF/16
+     - not taken
+   * - a 1 pF MIM capacitor on IREF
+     - ``slice_screen``, tt, samples 1 to 8
+     - 59.5 CPU s a run against 49.5 s
+     - not taken
+   * - the sixteen replica devices as one instance of 16 fingers
+     - ``margin_reference``, 32 samples at each corner
+     - mean margin 27.1 nA at tt against 23.3 nA, because in the kit's model a fingered device does not carry the current of as many single devices, so the replica no longer matches the slices' single-finger CGU devices
+     - not taken
+   * - the twenty margin unit diodes as one instance of 20 fingers, and the units of trim legs 1 and 2 as one instance each (23 fewer instances)
+     - ``margin_reference``, 32 samples at each corner
+     - mean margin 23.0, 20.1 and 24.0 nA at tt, ss_cold and ff_hot against 23.3, 20.3 and 24.5 nA, spread 0.181, 0.226 and 0.141 against 0.193, 0.241 and 0.149
+     - a candidate, not yet in the design or in any sign-off run
+
+The CPU seconds of a run depend on the machine and on how many runs share it. Samples 1 and 2 of ``slice_screen`` at tt took 38.2 and 35.1 CPU s alone, 42.3 and 40.1 s four at a time, and 51.2 and 44.3 s eight at a time on the machine of these trials, while the bench averaged 27 s a run, eight at a time, in an earlier sign-off run on another machine of the same kind. Figures from different machines are therefore not compared in these notes.
