@@ -210,6 +210,8 @@ At most 30 minutes on 8 cores is at most 14,400 CPU seconds, with no single run 
 
 The cost of a run is set by the latch regenerations. A decision cycle holds sixteen regenerations and sixteen resets, and the truncation error control follows each of them through about 90 points, because the imbalance grows by ten or more e-folds and the step tracks the growth. Over the 64 cycles of a ``top`` run that is about 184,000 points, against the 171,730 that the completing setting took at tt, and each point evaluates about 600 compact-model devices about five times. The three kinds of attempt recorded above (a looser relative tolerance, a longer step limit with the truncation error factor restored, and Gear integration) each cut the points, and each stopped runs that the first cut completes. The budget is therefore not met with the locked rows, and the CPU time of each bench is printed by every CI run.
 
+The sign-off run of the repaired design, on a fresh clone and on another machine of the same kind, took 10,424 s on 8 cores and 79,502 ngspice CPU seconds. The ten whole-circuit runs took 37,636 s (4,205 to 4,476 s for each of the eight that completed, and two stopped at ss_cold), ``core_flips`` 27,114 s in 96 runs, ``slice_screen`` 12,047 s in 256 runs, and the other benches and the planted fault 2,705 s together. A run on that machine took 1.5 to 1.75 times the CPU time of the same run in the earlier sign-off run.
+
 Split-supply runs at the end of the sign-off run
 ------------------------------------------------
 

@@ -36,28 +36,35 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-All figures below come from one whole `.ci/run` on a fresh clone on 2026-12-25, whose `signoff run signoff/mooring_id.toml` (through `make test`) simulated the schematic, with no layout extracted. That run took 6,205 s on 8 cores. Rows that this run could not judge stand in `signoff/pending` with their reasons.
+All figures below come from one whole `.ci/run` on a fresh clone of the project on 2026-12-25, which ran `signoff run` on signoff/mooring_id.toml and signoff/split_supplies.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 10,424 s on 8 cores and 79,502 ngspice CPU seconds, so it is well past CI's 120-minute limit, as the design failure notes and `signoff/pending` record. Rows that it could not judge stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | ID valid after trigger, typical | at most 150 cycles | 63 cycles | tt, 2 samples |
-| ID valid after trigger, every corner | at most 150 cycles | 63 cycles in 5 runs, ss_cold sample 1 stopped in ngspice | tt, ss_cold, ff_hot, 2 samples each |
+| ID valid after trigger, every corner | at most 150 cycles | 63 cycles in 5 runs, ss_cold sample 2 stopped in ngspice | tt, ss_cold, ff_hot, 2 samples each |
 | ID valid, VDDA 1.32 V and VDDD 1.08 V | at most 150 cycles | 63 cycles | ff_hot, 2 samples |
-| ID valid, VDDA 1.08 V and VDDD 1.32 V | at most 150 cycles | both runs stopped in ngspice | ss_cold, 2 samples |
-| screen power | at most 20 uW | 8.98 to 10.80 uW | tt, 2 samples |
-| ones fraction | 0.40 to 0.60 | 0.516 | tt, 256 samples |
-| masked fraction | at most 0.25 | 0.129 | tt, 256 samples |
+| ID valid, VDDA 1.08 V and VDDD 1.32 V | at most 150 cycles | 63 cycles in sample 1, sample 2 stopped in ngspice | ss_cold, 2 samples |
+| screen power | at most 20 uW | 8.88 to 10.70 uW | tt, 2 samples |
+| ones fraction | 0.40 to 0.60 | 0.473 | tt, 256 samples |
+| masked fraction | at most 0.25 | 0.117 | tt, 256 samples |
 | core flips | 0 bits | 0 in every run | tt, ss_cold, ff_hot, 32 samples each |
-| bits unmasked at typical and at the corner | mean at least 0.5 | 0.92 at tt, 0.89 at ss_cold and ff_hot | tt, ss_cold, ff_hot, 32 samples each |
-| effective margin ratio | 0.8 to 1.25 | 0.844 to 0.914 | every corner |
-| zero-margin flip point | within 6.7 nA | -1.10 to 0.72 nA | every corner |
-| last tap delay | at most 200 ns | 72.7 to 80.5 ns | every corner and both split supplies |
-| first tap delay | at least 1 ns | 4.30 to 5.29 ns | every corner |
-| bias static current | at most 4 uA | 2.91 to 2.97 uA | every corner |
+| bits unmasked at typical and at the corner | mean at least 0.5 | 0.80 at tt, 0.79 at ss_cold, 0.76 at ff_hot | tt, ss_cold, ff_hot, 32 samples each |
+| effective margin ratio | 0.8 to 1.25 | 0.938 to 1.008 | every corner |
+| zero-margin flip point | within 6.7 nA | -0.72 to 1.10 nA | every corner |
+| effective margin in place, slot 0 | 0.8 to 1.25 | 0.964 to 1.017 | every corner, each margin |
+| effective margin in place, slot 15 | 0.8 to 1.25 | 0.928 to 0.981 | every corner, each margin |
+| spread of the margin reference (sigma over mean) | at most 0.25 | 0.193, 0.241 and 0.149 | tt, ss_cold, ff_hot, 32 samples each |
+| last tap delay | at most 200 ns | 72.0 to 89.3 ns | every corner and both split supplies |
+| last tap delay under mismatch | at most 200 ns | 54.3 to 146.6 ns | tt, ss_cold, ff_hot, 32 samples each |
+| first tap delay | at least 1 ns | 4.53 to 5.44 ns | every corner |
+| bias static current | at most 4 uA | 3.47 to 3.55 uA | every corner |
+| latch offset sigma over pair difference sigma (goal) | at most 0.05 | 0.011, 0.009 and 0.015 | tt, ss_cold, ff_hot, 32 samples each |
+
+The same run printed a VBM droop of 2.2, 1.7 and 2.8 mV during one decision of all sixteen slices at tt, ss_cold and ff_hot, and a latch offset sigma of 2.45, 2.31 and 3.01 nA against a pair difference sigma of 224, 247 and 206 nA.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which must be installed on the machine (it is part of the `chip` machine image). `make test` runs `signoff run` whole on each configuration in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet, with its reason.
+The project's sign-off is the `signoff` command, which must be installed on the machine (it is part of the `chip` machine image). `make test` runs `signoff run` whole on each configuration in `signoff/`, side by side. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet, with its reason.
 
 ## Use
 
@@ -78,6 +85,6 @@ The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog,
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks, and the scripts that write the regular ones |
 | readout/ | the bit-readout measurement that the benches' post scripts use |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | unit tests of the measurement, the controller smoke bench, and their inputs in tests/cases/ |
 | doc/ | the design review table, block notes and the notes on design failures |
