@@ -253,4 +253,6 @@ The bias block holds 100 compact-model instances against 32 in a slice, so it is
      - mean margin 23.0, 20.1 and 24.0 nA at tt, ss_cold and ff_hot against 23.3, 20.3 and 24.5 nA, spread 0.181, 0.226 and 0.141 against 0.193, 0.241 and 0.149
      - a candidate, not yet in the design or in any sign-off run
 
+With the last change, ``slice_screen`` samples 1 to 8 at tt took 34.2 CPU s a run against 47.1 s, eight at a time, and ``core_flips`` samples 1 to 4 at tt took 250.8 s against 272.6 s, the two designs run side by side four at a time. The saving in ``slice_screen`` is larger than its share of instances, 23 of 150.
+
 The CPU seconds of a run depend on the machine and on how many runs share it. Samples 1 and 2 of ``slice_screen`` at tt took 38.2 and 35.1 CPU s alone, 42.3 and 40.1 s four at a time, and 51.2 and 44.3 s eight at a time on the machine of these trials, while the bench averaged 27 s a run, eight at a time, in an earlier sign-off run on another machine of the same kind. Figures from different machines are therefore not compared in these notes.
