@@ -256,3 +256,8 @@ The bias block holds 100 compact-model instances against 32 in a slice, so it is
 With the last change, ``slice_screen`` samples 1 to 8 at tt took 34.2 CPU s a run against 47.1 s, eight at a time, and ``core_flips`` samples 1 to 4 at tt took 250.8 s against 272.6 s, the two designs run side by side four at a time. The saving in ``slice_screen`` is larger than its share of instances, 23 of 150.
 
 The CPU seconds of a run depend on the machine and on how many runs share it. Samples 1 and 2 of ``slice_screen`` at tt took 38.2 and 35.1 CPU s alone, 42.3 and 40.1 s four at a time, and 51.2 and 44.3 s eight at a time on the machine of these trials, while the bench averaged 27 s a run, eight at a time, in an earlier sign-off run on another machine of the same kind. Figures from different machines are therefore not compared in these notes.
+
+Bias current at ff, -40 C and 1.32 V
+------------------------------------
+
+At the crossing of ff, -40 C and 1.32 V the bias block draws 4.009 uA at code 3 against the 4 uA of ``bias_static``, as the crossings notes record. Of that, 2.095 uA is IREF and 1.914 uA comes from VDDA, and the largest part of the VDDA current is the margin replica, which carries 24 times the code current into the VBM diode. A trial with a replica of 20 times (``XMARGIN`` of 20 fingers and the replica legs at 19 more units each) gave 3.872 uA in ``bias_op`` at that crossing, the same code-3 margin of 46.9 nA, a VBM droop of 2.3, 1.8 and 3.0 mV in ``margin_in_place`` at tt, ss_cold and ff_hot, and in-place margins of 0.965 to 1.020 for slot 0 and 0.927 to 0.985 for slot 15, each run once on the schematic through ``signoff sim``. The change is not yet in the design or in any sign-off run.
