@@ -222,7 +222,7 @@ The rows then moved to two copies of the ``top`` deck, written by benches/top.py
 Simulation cost of the stacked bias devices
 -------------------------------------------
 
-The margin master and the starve sink became stacks of 13 and 10 levels to bring their area to five times the replica's. In the next sign-off run a ``slice_screen`` run took 27 CPU seconds against 20 before, a ``core_flips`` run about 180 against 137, and a whole-circuit run 2,756 to 2,970 against 2,267 to 2,535. Two ``slice_screen`` samples at tt, run side by side with single devices in place of the stacks, took 24 and 26 s against 32 s with the stacks, so most of the rise comes from the stacks. Their internal nodes carry the master and sink currents through very small capacitances, and every clock edge that moves VBC moves them too.
+The margin master and the starve sink became stacks of 13 and 10 levels to bring their area to five times the replica's. In the next sign-off run, which was ended unfinished after 86 minutes, a ``slice_screen`` run took 27 CPU seconds against 20 before, a ``core_flips`` run about 180 against 137, and a whole-circuit run 2,756 to 2,970 against 2,267 to 2,535. Two ``slice_screen`` samples at tt, run side by side with single devices in place of the stacks, took 24 and 26 s against 32 s with the stacks, so most of the rise comes from the stacks. Their internal nodes carry the master and sink currents through very small capacitances, and every clock edge that moves VBC moves them too.
 
 Fewer instances in the bias block
 ---------------------------------
