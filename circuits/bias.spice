@@ -89,26 +89,7 @@ XMASTER13 master_stack12 IREF master_source VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4
 XMASTERSWITCH master_source BIAS_EN VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.2 mV at 125 nA, as the slice ground switch
 XMASTERCASCODE margin_gate cascode_gate master_drain VSSA sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide for 100 mV headroom at ss_cold
 XMASTERPULLUP margin_gate BIAS_EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-XUNITDIODE1 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE2 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE3 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE4 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE5 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE6 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE7 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE8 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE9 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE10 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE11 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE12 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE13 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE14 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE15 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE16 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE17 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE18 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE19 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
-XUNITDIODE20 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps it far above its off leakage at ff_hot
+XUNITDIODE margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=20 $ 20 margin units, low w/l keeps each far above its off leakage at ff_hot
 
 * margin legs
 * An off leg has its gates pulled to VDDA. A switch in the drain instead leaks several
@@ -130,13 +111,13 @@ XLEG2D VBM trim2_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps
 
 * margin replica
 * Every DP and DN fall couples charge into VBM through the margin devices, about 16 fC a decision, so the
-* replica carries 24 times the code current and a capacitor holds VBM within a few millivolts while the late
+* replica carries 20 times the code current and a capacitor holds VBM within a few millivolts while the late
 * slots integrate. The fingered devices take their junction areas from the kit.
-XMARGIN VBM VBM VSSA VSSA sg13_lv_nmos w=7.2u l=2u ng=24 $ 24 slice margin devices, 24 times the gm of one
-XREPLICALEGBASE VBM margin_gate VDDA VDDA sg13_lv_pmos w=3.45u l=2u ng=23 $ 23 more margin units beside XLEGBASE
-XREPLICALEG0 VBM trim0_gate VDDA VDDA sg13_lv_pmos w=3.45u l=2u ng=23 $ 23 more copies of XLEG0A
-XREPLICALEG1 VBM trim1_gate VDDA VDDA sg13_lv_pmos w=6.9u l=2u ng=46 $ 23 more copies of XLEG1A and XLEG1B
-XREPLICALEG2 VBM trim2_gate VDDA VDDA sg13_lv_pmos w=13.8u l=2u ng=92 $ 23 more copies of XLEG2A to XLEG2D
+XMARGIN VBM VBM VSSA VSSA sg13_lv_nmos w=6u l=2u ng=20 $ 20 slice margin devices, 20 times the gm of one, keeps the block under 4 uA at ff and -40 C
+XREPLICALEGBASE VBM margin_gate VDDA VDDA sg13_lv_pmos w=2.85u l=2u ng=19 $ 19 more margin units beside XLEGBASE
+XREPLICALEG0 VBM trim0_gate VDDA VDDA sg13_lv_pmos w=2.85u l=2u ng=19 $ 19 more copies of XLEG0A
+XREPLICALEG1 VBM trim1_gate VDDA VDDA sg13_lv_pmos w=5.7u l=2u ng=38 $ 19 more copies of XLEG1A and XLEG1B
+XREPLICALEG2 VBM trim2_gate VDDA VDDA sg13_lv_pmos w=11.4u l=2u ng=76 $ 19 more copies of XLEG2A to XLEG2D
 XVBMDECAP VBM VSSA cap_cmim w=50u l=50u $ 3.75 pF, VBM droop about 2 mV a decision, drawn over the core
 XVBMWIRE VBM VSSA cparasitic c=20f $ 16 slices of route, estimated
 

@@ -99,7 +99,7 @@ Findings on the first cut
    * - 9
      - VBM, held by one 25 nA diode, droops from 200 mV to 135 mV while the sixteen slices decide and overshoots at precharge, so the late slots decide with a fraction of their margin.
      - high
-     - The margin replica carries 24 times the code current, as 24 fingers of the slice margin device fed by 24 copies of every unit leg, and VBM has a 3.75 pF MIM capacitor to VSSA. The bias block's static current rises from 2.90 uA to 3.53 uA at tt, and VBM settles 2.45 us after BIAS_EN rises at code 3 (1.15 us before), ahead of the first margin decision 12 cycles later.
+     - The margin replica carries many times the code current, as fingers of the slice margin device fed by as many copies of every unit leg, and VBM has a 3.75 pF MIM capacitor to VSSA. With 24 times, the bias block's static current rose from 2.90 uA to 3.53 uA at tt, and the block drew 4.01 uA at ff, -40 C and 1.32 V, so the replica now carries 20 times. With 24 times, and VBM settles 2.45 us after BIAS_EN rises at code 3 (1.15 us before), ahead of the first margin decision 12 cycles later.
      - ``margin_in_place`` on the whole analog circuit at every corner, with rows ``in_place_margin_first`` and ``in_place_margin_last`` on the limits of ``decide_margin``. Before the fix, slot 15 kept 0.19 to 0.24 of its margin; after it, 0.93 to 0.98 (table below).
    * - 10
      - ``slice_decide`` has no mismatch, so a latch drawn too small would pass every row with an offset of zero.
