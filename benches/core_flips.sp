@@ -1,11 +1,10 @@
-* core_flips: one four-slice core screened at its corner and at typical, keeping its mismatch draw
-.include ../circuits/core4.spice
-.include ../circuits/bias.spice
+* core_flips: one four-slice core screened at its corner and at typical, keeping its mismatch draw, with the bias
+* block's outputs held at its operating point at each
 
 .param noise_corner=0 noise_typical=0 noise_step=1u noise_change=0.2u
 
 vdda vdda 0 {vdd}
-.include bias_fixture.spice
+.include held_sources.spice
 
 * 24 decisions at 1 MHz through kit clock drivers, margin legs changed after the 8th and 16th falling edges
 vck ck_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
@@ -72,6 +71,8 @@ destroy all
 * screen at typical, 1.2 V and 27 C, with the same draw
 alterparam vdd = 1.2
 alterparam noise_corner = 0
+alterparam held_vbc = $held_vbc_typical
+alterparam held_vbm = $held_vbm_typical
 reset
 option temp = 27
 noise v(noise_out) vholdp dec 20 40k 16meg
@@ -86,4 +87,3 @@ wrdata typical.txt v(ck0) v(q0) v(v0) v(q1) v(v1) v(q2) v(v2) v(q3) v(v3)
 shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
-.end

@@ -1,11 +1,9 @@
-* slice_screen: one slice through the 24-decision screen, with its bias
-.include ../circuits/slice.spice
-.include ../circuits/bias.spice
+* slice_screen: one slice through the 24-decision screen, with the bias block's outputs held at its operating point
 
 .param noise_sigma=0 noise_step=1u noise_change=0.2u
 
 vdda vdda 0 {vdd}
-.include bias_fixture.spice
+.include held_sources.spice
 
 * 24 decisions at 1 MHz, margin legs changed after the 8th and 16th falling edges
 vck ck_drive 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
@@ -55,4 +53,3 @@ wrdata screen.txt v(ck) v(q) v(v) v(xdut.dp) v(xdut.dn)
 shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc
-.end

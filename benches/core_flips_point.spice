@@ -1,0 +1,26 @@
+* bias block at code 3, after every device of the screens, at the corner and then at typical
+.include bias_fixture.spice
+
+.control
+set num_threads=1
+op
+let held_vbc = v(vbc)
+let held_vbm = v(vbm)
+echo "held vbc = $&held_vbc"
+echo "held vbm = $&held_vbm"
+.endc
+
+.include typical_corner.spice
+
+.control
+alterparam vdd = 1.2
+reset
+option temp = 27
+op
+let held_vbc = v(vbc)
+let held_vbm = v(vbm)
+echo "held vbc_typical = $&held_vbc"
+echo "held vbm_typical = $&held_vbm"
+shell sh $ROOT/benches/cpu_time.sh
+quit
+.endc

@@ -83,7 +83,7 @@ The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog,
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
 | rtl/ | the controller in SystemVerilog |
-| benches/ | ngspice decks, and the scripts that write the regular ones |
+| benches/ | ngspice decks, the script that runs the screening benches with the bias block held at its operating point, and the scripts that write the regular decks |
 | readout/ | the bit-readout measurement that the benches' post scripts use |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | unit tests of the measurement, the controller smoke bench, and their inputs in tests/cases/ |
