@@ -118,6 +118,10 @@ aoutputs [d_decide d_mp d_mn d_bias_en d_trimq2 d_trimq1 d_trimq0 d_id15 d_id14 
 .csparam analog_supply={vdd}
 .csparam logic_threshold={controller_supply/2}
 
+* The XSPICE bridges cut trtol to 1, which is put back to 7. Gear integration, which does not ring on the stiff
+* clock and switch nodes, keeps the longer steps from stopping runs with a time step too small.
+.option method=gear xtrtol=7
+
 .control
 set num_threads=1
 set wr_singlescale
