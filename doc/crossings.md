@@ -9,19 +9,20 @@ Run on 2026-12-25 with `signoff sim benches/crossings.toml slice_decide latch_of
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_hot_low | ff_cold_high | ff_hot_passives_wcs | ss_cold_passives_bcs |
 |---|---|---|---|---|---|---|---|
-| decide_margin | at least 0.8, at most 1.25 | 0.9609 | 0.9609 | 0.9609 | 0.9375 | 0.9141 | 0.9609 |
-| decide_offset | at least -6.7, at most 6.7 | -0.8031 nA | 1.011 nA | -0.6985 nA | 1.115 nA | 1.096 nA | -0.7222 nA |
+| decide_margin | at least 0.8, at most 1.25 | 0.9609 | 0.9609 | 0.9609 | 0.9375 | 0.9375 | 0.9609 |
+| decide_offset | at least -6.7, at most 6.7 | 0.7928 nA | 1.001 nA | -0.6902 nA | 1.102 nA | 1.083 nA | 0.7153 nA |
 | decide_errors | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | latch_offset_sigma_tt | no limit | 0.5481 nA | 1.3 nA | 0.814 nA | 0.6581 nA | 1.446 nA | 0.5353 nA |
 | pair_difference_sigma_tt | no limit | 270.8 nA | 170.5 nA | 153.1 nA | 296.4 nA | 196.2 nA | 233.5 nA |
-| delay_last_tap | at most 200 | 72.04 ns | 78 ns | 86.62 ns | 59.22 ns | 95.67 ns | 67.76 ns |
-| delay_last_tap_vdda_high (vddd=1.08) | at most 200 | 72.04 ns | 78 ns | 86.62 ns | 59.55 ns | 95.78 ns | 67.76 ns |
-| delay_last_tap_vddd_high (vddd=1.32) | at most 200 | 72.04 ns | 77.86 ns | 86.44 ns | 59.22 ns | 95.67 ns | 67.68 ns |
-| delay_insertion | at least 1 | 4.743 ns | 4.552 ns | 5.8 ns | 3.362 ns | 5.117 ns | 5.003 ns |
-| bias_static | at most 4 | 3.529 uA | 3.477 uA | 3.237 uA | 4.009 uA, missed | 3.529 uA | 3.471 uA |
-| in_place_margin_first | at least 0.8, at most 1.25 | 0.9833 to 0.985 | 0.9859 to 0.9877 | 1 to 1.002 | 0.9681 to 0.9731 | 0.9658 to 0.966 | 1.012 to 1.012 |
-| in_place_margin_last | at least 0.8, at most 1.25 | 0.9484 to 0.9484 | 0.9498 to 0.9506 | 0.9721 to 0.9723 | 0.9267 to 0.9278 | 0.9322 to 0.9325 | 0.9733 to 0.975 |
+| delay_last_tap | at most 200 | 71.98 ns | 78.03 ns | 86.53 ns | 59.25 ns | 95.68 ns | 67.84 ns |
+| delay_last_tap_vdda_high (vddd=1.08) | at most 200 | 71.94 ns | 78.03 ns | 86.53 ns | 59.55 ns | 95.77 ns | 67.84 ns |
+| delay_last_tap_vddd_high (vddd=1.32) | at most 200 | 71.98 ns | 77.85 ns | 86.31 ns | 59.25 ns | 95.68 ns | 67.66 ns |
+| delay_insertion | at least 1 | 4.743 ns | 4.552 ns | 5.801 ns | 3.362 ns | 5.117 ns | 5.003 ns |
+| bias_static | at most 4 | 3.418 uA | 3.359 uA | 3.138 uA | 3.863 uA | 3.408 uA | 3.365 uA |
+| in_place_margin_first | at least 0.8, at most 1.25 | 0.9884 to 0.9898 | 0.9856 to 0.9872 | 0.9999 to 1.001 | stopped | 0.9671 to 0.9678 | 1.012 to 1.014 |
+| in_place_margin_last | at least 0.8, at most 1.25 | 0.9541 to 0.9543 | 0.9512 to 0.9518 | 0.9662 to 0.9757 | stopped | 0.9323 to 0.9344 | 0.9713 to 0.9717 |
 
 ## Other output
 
-None.
+- `row in_place_margin_first, not measured: 1 of 6 runs gave no value: at ff_cold_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.14017e-06, timestep = 2.5e-21: trouble with node "iref", tran simulation(s) aborted; see build/crossings/spec/margin_in_place/ff_cold_high/run.log`
+- `row in_place_margin_last, not measured: 1 of 6 runs gave no value: at ff_cold_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.14017e-06, timestep = 2.5e-21: trouble with node "iref", tran simulation(s) aborted; see build/crossings/spec/margin_in_place/ff_cold_high/run.log`
