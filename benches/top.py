@@ -6,7 +6,7 @@ BITS = range(16)
 DOWN = range(15, -1, -1)
 CONTROLS = ("decide", "bias_en", "mp", "mn", "trimq0", "trimq1", "trimq2")
 OUTPUTS = ["decide", "mp", "mn", "bias_en", "trimq2", "trimq1", "trimq0"] + [f"id{i}" for i in DOWN] + [f"mask{i}" for i in DOWN] + ["sdo", "id_valid"]
-SAVED = ["clk", "rst_n", "en", "decide", "bias_en", "sdo", "id_valid"] + [f"id{i}" for i in BITS] + [f"mask{i}" for i in BITS] + [f"qb{i}" for i in BITS]
+SAVED = ["clk", "rst_n", "en", "decide", "bias_en", "sdo", "id_valid"] + [f"id{i}" for i in BITS] + [f"mask{i}" for i in BITS] + [f"q{i}" for i in BITS]
 
 
 def rows(words, per_line=16):
@@ -14,8 +14,8 @@ def rows(words, per_line=16):
 
 
 def deck():
-    bridged = ["clk", "rst_n", "en", "trim_low", "trim_high"] + [f"qb{i}" for i in DOWN] + [f"vb{i}" for i in DOWN]
-    controller_inputs = ["d_clk", "d_rst_n", "d_en", "d_trim_low", "d_trim_high", "d_trim_high"] + [f"d_qb{i}" for i in DOWN] + [f"d_vb{i}" for i in DOWN]
+    bridged = ["clk", "rst_n", "en", "trim_low", "trim_high"] + [f"q{i}" for i in DOWN] + [f"v{i}" for i in DOWN]
+    controller_inputs = ["d_clk", "d_rst_n", "d_en", "d_trim_low", "d_trim_high", "d_trim_high"] + [f"d_q{i}" for i in DOWN] + [f"d_v{i}" for i in DOWN]
     lines = [
         "* top: the whole macro through one start-up screen, controller in d_cosim",
         "* written by benches/top.py",
@@ -45,11 +45,11 @@ def deck():
         *rows([f"v{i}" for i in BITS]),
         "+ vdda 0 vddd 0 mooring_id_analog",
         "",
-        "* slice outputs cross to the controller through kit buffers",
+        "* Slice outputs cross straight into the controller's bridges with their wire loads. Kit buffers there cost",
+        "* a sixth of the run, and the bridges' threshold at half of VDDD stands for the controller's input cells.",
     ]
     for name in ("q", "v"):
-        for i in BITS:
-            lines += [f"xw{name}{i} {name}{i} 0 cparasitic c=5f", f"xb{name}{i} {name}b{i} {name}{i} vddd 0 sg13g2_buf_1"]
+        lines += [f"xw{name}{i} {name}{i} 0 cparasitic c=5f" for i in BITS]
     lines += ["", "* controller outputs to the analog top through kit buffers"]
     lines += [f"xb{name} {name}_a {name} vddd 0 sg13g2_buf_1" for name in CONTROLS]
     lines += [
@@ -68,10 +68,6 @@ def deck():
         "",
         ".csparam analog_supply={vdd}",
         ".csparam logic_threshold={vddd/2}",
-        "",
-        "* The XSPICE bridges cut trtol to 1, which is put back to 7. Gear integration, which does not ring on the stiff",
-        "* clock and switch nodes, keeps the longer steps from stopping runs with a time step too small.",
-        ".option method=gear xtrtol=7",
         "",
         ".control",
         "set num_threads=1",

@@ -69,7 +69,7 @@ def read(waves, supply, period):
     decides = waveform.crossings(waves, "v(decide)", supply / 2, rising=False)
     if not decides:
         raise waveform.WaveformError("decide never falls")
-    decisions = [clean(waves, f"v(qb{i})", decides[0] + 0.1 * period, supply) for i in range(BITS)]
+    decisions = [clean(waves, f"v(q{i})", decides[0] + 0.1 * period, supply) for i in range(BITS)]
 
     faults = []
     if stream[:BITS] != identity:

@@ -50,7 +50,7 @@ def top_screen(identity, mask, decisions, trigger=6, valid_after=63, stream_erro
     for i in range(16):
         waves[f"v(id{i})"] = numpy.full_like(times, identity[i] * SUPPLY)
         waves[f"v(mask{i})"] = numpy.full_like(times, mask[i] * SUPPLY)
-        waves[f"v(qb{i})"] = numpy.where(times > rises[trigger + 6] + 0.2e-6, decisions[i] * SUPPLY, 0.0)
+        waves[f"v(q{i})"] = numpy.where(times > rises[trigger + 6] + 0.2e-6, decisions[i] * SUPPLY, 0.0)
     return waves
 
 
