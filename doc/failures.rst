@@ -257,7 +257,91 @@ With the last change, ``slice_screen`` samples 1 to 8 at tt took 34.2 CPU s a ru
 
 The CPU seconds of a run depend on the machine and on how many runs share it. Samples 1 and 2 of ``slice_screen`` at tt took 38.2 and 35.1 CPU s alone, 42.3 and 40.1 s four at a time, and 51.2 and 44.3 s eight at a time on the machine of these trials, while the bench averaged 27 s a run, eight at a time, in an earlier sign-off run on another machine of the same kind. Figures from different machines are therefore not compared in these notes.
 
+Bias block held at its operating point in the screens
+----------------------------------------------------
+
+In ``slice_screen`` the bias block was most of the circuit that every time point evaluates, although its outputs stay at their operating point through the screen. Samples 1 and 2 at tt took 41.8 and 38.7 CPU seconds, two at a time, and the same two runs with the bias block cut down to its replica and VBM held by a source took 14.6 and 11.6 s.
+
+``slice_screen`` and ``core_flips`` are now command benches run by benches/held_bias.py. For each sample it first runs an operating point of the bench's own devices with the bias block added after them (benches/slice_screen_point.spice, benches/core_flips_point.spice), and then the screen with VBC and VBM held by sources at the voltages that this draw gives (benches/held_sources.spice). ``core_flips`` takes a second operating point at typical and switches the held values with the rest of the typical corner. The bias instance comes last because the kit draws mismatch in netlist order: the bench's devices then draw the same values in both simulations, and the bias block draws after them instead of repeating their numbers. Run on the operating-point deck and on the screen deck of sample 1, the noise copy of a current generation unit carried 37.7484 and 184.393 nA in both, equal to the six digits in which the held voltages are passed.
+
+The held sources leave out two effects. One slice's margin devices move the real VBM by about 0.3 mV a decision against its decoupling capacitor, which ``margin_in_place`` measures with all sixteen slices. The kicks of the pair's gates on VBC are common to both devices of a pair.
+
+Samples 1 to 32 of ``slice_screen`` at tt then took 11.3 CPU seconds a run, four at a time, with 6 masked and 18 ones (with the merged replica described below). Two ``core_flips`` samples at ss_cold took 140.5 and 140.4 s a run, two at a time, against 237 to 338 s a run in the last sign-off run, and each had no flip.
+
+Step control of the held screens
+--------------------------------
+
+The held ``slice_screen`` was run on samples 1 to 32 at tt, four at a time, under each setting below, with the bias block's replica merged into one instance, a trial that the next section describes. The reference is the bench's own setting, a 5 ns limit with the charge tolerance at 0.1 fC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (trapezoidal, reltol 1e-4)
+     - CPU s a run
+     - Outcome against the reference
+   * - 5 ns, chgtol 0.1 fC (reference)
+     - 11.3
+     - all 32 ran
+   * - 50 ns, chgtol 0.1 fC
+     - 9.9
+     - sample 9 stopped at 2.61 us, 107 ns into a decision, at node ``ck``
+   * - 50 ns, chgtol 0.1 fC, ``xmu`` 0.4
+     - 8.8
+     - all 32 ran, with the bits and masks of the reference in every sample
+   * - 50 ns, chgtol 1 fC, ``xmu`` 0.4
+     - 5.4
+     - samples 18 and 31 stopped, the other 30 agreed
+   * - 50 ns, default charge tolerance, ``xmu`` 0.4
+     - 4.9
+     - samples 10 and 21 stopped, and 4 of the other 30 masks differed
+
+In stopped sample 9 the switch gates MP and MN, held at 0 V through 1 kOhm, swung by plus and minus 0.25 uV from one point to the next, the ringing of an undamped trapezoidal rule on a node much faster than the step. Run to 24.5 us alone, it stopped again with ``xmu`` 0.45, reltol 1e-3, chgtol 1 fC or ``gmin`` 1e-11, and ran with Gear integration (10.3 s) or with ``xmu`` 0.4 (7.8 s). With the screen's candidate (5 ns print step, 50 ns limit, chgtol 0.1 fC, ``xmu`` 0.4), ``slice_decide`` at tt, ss_cold and ff_hot gave margins of 34.489, 30.774 and 42.249 nA against 34.490, 30.777 and 42.256 nA with its 2 ns reference, and the same zero-margin flip points at tt and ss_cold. At ff_hot the flip point read +1.08 nA against -1.08 nA, the two bisection intervals next to zero, one interval being 2.2 nA or 0.05 of the margin. The candidate therefore keeps each decision within a tenth of the margin. The screens nevertheless keep the reference setting, because the candidate has run on 32 samples only and its saving, about 2.5 s a ``slice_screen`` run and 15 s a ``core_flips`` run, is small beside the cost of a stopped run in CI.
+
+Whole-circuit step control, second round
+----------------------------------------
+
+The ``top`` deck at tt, sample 1, was first run to 14.5 us, six runs at a time, with the bias block's parallel devices merged (the replica, the unit diodes and the units of trim legs 1 and 2, a trial of which only the unit diodes were kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (trapezoidal, reltol 1e-4, 5 ns limit, unless named)
+     - CPU s
+     - Outcome
+   * - first-cut setting, bias block as drawn
+     - 535
+     - ran
+   * - ``xtrtol`` 7, bias block as drawn
+     - 430
+     - ran
+   * - merged bias block, the 32 kit buffers on Q and V replaced by shorts
+     - 410
+     - ran
+   * - the same with ``xtrtol`` 7
+     - 226
+     - stopped at 13.02 us
+   * - the same with ``xtrtol`` 7 and ``xmu`` 0.4
+     - 309
+     - ran
+   * - merged bias block, buffers kept, ``xtrtol`` 7, ``xmu`` 0.4
+     - 375
+     - ran
+   * - the same with reltol 1e-3
+     - 156
+     - ran
+
+The cheapest setting was then run whole on all ten whole-circuit cases through ``signoff sim``, ten at a time. It stopped ss_cold sample 1 at 15.51 us, ss_cold sample 2 at 17.06 us, tt sample 2 at 25.04 us, VDDD 1.32 V sample 1 at 11.51 us and VDDA 1.32 V sample 2 at 27.05 us, and the other runs were ended. With chgtol 1 fC added, VDDD 1.32 V sample 1 stopped at 12.08 us. ``xtrtol`` 7 with ``xmu`` 0.4 at reltol 1e-4, run the same way with the bias block as it now stands, stopped ss_cold sample 1 at 12.01 us and tt sample 1 at 12.03 us, 10 to 30 ns after the CLK fall that ends the first decision. The same tt deck run to 12.1 us in place of 70 us passed that point, alone and with Gear integration, chgtol 1 fC, the Q and V buffers replaced, or ``xtrtol`` 7 without damping, because the end time changes the step sequence. A stop therefore shows only that a setting leaves room for one, and a setting can be judged only on whole runs.
+
+Gear integration with ``xtrtol`` 7 took 73 CPU seconds to 12.1 us against 69 s for the trapezoidal rule with ``xtrtol`` 7 alone. Run whole on the ten cases, ten at a time beside the crossings runs, it stopped ff_hot sample 1 at 12.09 us, and the other nine were still running when they were ended 25 minutes in, at about 750 CPU seconds each, ten times what the setting takes to reach 12.1 us. ``top`` takes this setting, and the sign-off run below gives its outcome on every case.
+
+Parallel devices of the bias block as one instance
+--------------------------------------------------
+
+The twenty margin unit diodes are one instance with ``m=20``. The kit scales the threshold mismatch of a device with its ``m``, so the instance carries the same current as twenty single units and the mismatch of their sum. ``margin_reference`` over 32 samples at each corner then gave mean margins of 22.5, 19.5 and 23.8 nA at tt, ss_cold and ff_hot and a spread of 0.140 to 0.226, against 23.3, 20.3 and 24.5 nA and 0.149 to 0.241 before, which is within the sampling error of 32 draws.
+
+The sixteen replica devices were also tried as one instance with ``m=16``, and the mean margins rose to 25.6, 23.6 and 25.6 nA. One instance draws one threshold shift for all sixteen, with a quarter of a single device's 28 mV sigma, while sixteen devices in weak inversion each add a current that grows exponentially with their own shift, so their sum exceeds the nominal current by about a third at a given gate voltage. The merged replica therefore no longer holds the drawn circuit's VBC under mismatch, and it was not kept. The unit diodes have a threshold sigma of 4 mV, where the same effect is below 1 %.
+
 Bias current at ff, -40 C and 1.32 V
 ------------------------------------
 
-At the crossing of ff, -40 C and 1.32 V the bias block draws 4.009 uA at code 3 against the 4 uA of ``bias_static``, as the crossings notes record. Of that, 2.095 uA is IREF and 1.914 uA comes from VDDA, and the largest part of the VDDA current is the margin replica, which carries 24 times the code current into the VBM diode. A trial with a replica of 20 times (``XMARGIN`` of 20 fingers and the replica legs at 19 more units each) gave 3.872 uA in ``bias_op`` at that crossing, the same code-3 margin of 46.9 nA, a VBM droop of 2.3, 1.8 and 3.0 mV in ``margin_in_place`` at tt, ss_cold and ff_hot, and in-place margins of 0.965 to 1.020 for slot 0 and 0.927 to 0.985 for slot 15, each run once on the schematic through ``signoff sim``. The change is not yet in the design or in any sign-off run.
+At the crossing of ff, -40 C and 1.32 V the bias block draws 4.009 uA at code 3 against the 4 uA of ``bias_static``, as the crossings notes record. Of that, 2.095 uA is IREF and 1.914 uA comes from VDDA, and the largest part of the VDDA current is the margin replica, which carries 24 times the code current into the VBM diode. A trial with a replica of 20 times (``XMARGIN`` of 20 fingers and the replica legs at 19 more units each) gave 3.872 uA in ``bias_op`` at that crossing, the same code-3 margin of 46.9 nA, a VBM droop of 2.3, 1.8 and 3.0 mV in ``margin_in_place`` at tt, ss_cold and ff_hot, and in-place margins of 0.965 to 1.020 for slot 0 and 0.927 to 0.985 for slot 15, each run once on the schematic through ``signoff sim``. The replica of 20 times is now in the design. With the unit diodes merged as described above, ``signoff sim benches/crossings.toml bias_op --corner ff_cold_high`` reads 3.863 uA at that crossing, on the schematic.
