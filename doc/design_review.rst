@@ -109,7 +109,7 @@ Findings on the first cut
    * - 11
      - A ``top`` run took 41 to 46 CPU minutes and 3 of 10 stopped with a time step too small, and CI came within 10 minutes of its limit.
      - high
-     - Partly fixed. A stop is a Newton iterate that reaches NaN while a latch turns regenerative during a long step, and ngspice starts every shorter retry of the kit's compiled devices from that iterate. A charge tolerance of 0.1 fC lets the truncation error control cut the step ahead of each regeneration. ``slice_screen`` had it, and ``core_flips`` now has it. ``top`` needs it together with ``xtrtol`` 7, at about 55 CPU minutes a run, which CI cannot afford, so ``top`` keeps the first-cut setting. In the sign-off run of the repaired design two of the ten whole-circuit runs stopped, both at ss_cold, and they stay open. The 30-minute budget is not met, because ``core_flips`` and ``slice_screen`` alone need more CPU time than 30 minutes on 8 cores give, and the design failure notes say where the time goes.
+     - Partly fixed. ``slice_screen`` and ``core_flips`` hold the bias block's outputs at the operating point of each draw, which cut them to 2,588 and 14,527 CPU seconds from 12,047 and 27,114, and ``top`` lost the kit buffers on Q and V, which cut a completed whole-circuit run to 2,603 to 2,922 s from 4,205 to 4,476 s. A stop is a Newton iterate that reaches NaN while a latch turns regenerative during a long step, and ngspice starts every shorter retry of the kit's compiled devices from that iterate. A charge tolerance of 0.1 fC lets the truncation error control cut the step ahead of each regeneration, and the screens keep it. Every whole-circuit setting tried that takes fewer points (``xtrtol`` 7 with or without a damped trapezoidal rule, reltol 1e-3, Gear integration) stopped more runs than the first cut's, some at tt, so ``top`` keeps the first-cut setting. In the sign-off run of the held-bias design three of the ten whole-circuit runs stopped, two at ss_cold and one with VDDD at 1.32 V, and they stay open. That run took 5,529 s on 8 cores and 42,721 CPU seconds, so the 30-minute budget is still not met.
      - the stop traced with ``set ngdebug`` and the step-control trials in the design failure notes, ``core_flips`` at every corner, and the CPU time of each bench in the CI log
 
 VBM droop in place

@@ -212,6 +212,8 @@ The cost of a run is set by the latch regenerations. A decision cycle holds sixt
 
 The sign-off run of the repaired design, on a fresh clone and on another machine of the same kind, took 10,424 s on 8 cores and 79,502 ngspice CPU seconds. The ten whole-circuit runs took 37,636 s (4,205 to 4,476 s for each of the eight that completed, and two stopped at ss_cold), ``core_flips`` 27,114 s in 96 runs, ``slice_screen`` 12,047 s in 256 runs, and the other benches and the planted fault 2,705 s together. A run on that machine took 1.5 to 1.75 times the CPU time of the same run in the earlier sign-off run.
 
+The sign-off run of the held-bias design (``.ci/run`` on a fresh clone, this machine) took 5,529 s on 8 cores and 42,721 ngspice CPU seconds. ``top`` took 14,169 s in 6 runs and the split-supply decks 8,988 s in 4 runs. Each of the seven whole-circuit runs that completed took 2,603 to 2,922 s, against 4,205 to 4,476 s before, and three stopped (ss_cold samples 1 and 2 at 32.03 us and 20.06 us, and VDDD 1.32 V sample 2 at 17.03 us). ``core_flips`` took 14,527 s in 96 runs (114 to 219 s a run, against 27,114 s), ``slice_screen`` 2,588 s in 256 runs (9 to 16 s a run, against 12,047 s), and the other benches and the planted fault 2,449 s together. The whole-circuit runs are now half of the CPU time and ``core_flips`` a third, so the 30-minute budget (14,400 CPU seconds) is still missed by about three times.
+
 Split-supply runs at the end of the sign-off run
 ------------------------------------------------
 
@@ -264,7 +266,9 @@ In ``slice_screen`` the bias block was most of the circuit that every time point
 
 ``slice_screen`` and ``core_flips`` are now command benches run by benches/held_bias.py. For each sample it first runs an operating point of the bench's own devices with the bias block added after them (benches/slice_screen_point.spice, benches/core_flips_point.spice), and then the screen with VBC and VBM held by sources at the voltages that this draw gives (benches/held_sources.spice). ``core_flips`` takes a second operating point at typical and switches the held values with the rest of the typical corner. The bias instance comes last because the kit draws mismatch in netlist order: the bench's devices then draw the same values in both simulations, and the bias block draws after them instead of repeating their numbers. Run on the operating-point deck and on the screen deck of sample 1, the noise copy of a current generation unit carried 37.7484 and 184.393 nA in both, equal to the six digits in which the held voltages are passed.
 
-The held sources leave out two effects. One slice's margin devices move the real VBM by about 0.3 mV a decision against its decoupling capacitor, which ``margin_in_place`` measures with all sixteen slices. The kicks of the pair's gates on VBC are common to both devices of a pair.
+Samples 1 to 12 at tt were run again as one transient with the bias block placed after the slice, so that every device kept its draw. Bits and masks were those of the held screens in all twelve, and the DP to DN skew of the first decision agreed within 0.1 %. The same twelve runs with the bias block as it stood before this change (the replica of 24 times and twenty single unit diodes) gave the same bits and masks again.
+
+The held sources leave out two effects. One slice moves the real VBM by about a sixteenth of the 2 mV droop that ``margin_in_place`` measures with all sixteen slices. The kicks of the pair's gates on VBC are common to both devices of a pair.
 
 Samples 1 to 32 of ``slice_screen`` at tt then took 11.3 CPU seconds a run, four at a time, with 6 masked and 18 ones (with the merged replica described below). Two ``core_flips`` samples at ss_cold took 140.5 and 140.4 s a run, two at a time, against 237 to 338 s a run in the last sign-off run, and each had no flip.
 
@@ -332,7 +336,9 @@ The ``top`` deck at tt, sample 1, was first run to 14.5 us, six runs at a time, 
 
 The cheapest setting was then run whole on all ten whole-circuit cases through ``signoff sim``, ten at a time. It stopped ss_cold sample 1 at 15.51 us, ss_cold sample 2 at 17.06 us, tt sample 2 at 25.04 us, VDDD 1.32 V sample 1 at 11.51 us and VDDA 1.32 V sample 2 at 27.05 us, and the other runs were ended. With chgtol 1 fC added, VDDD 1.32 V sample 1 stopped at 12.08 us. ``xtrtol`` 7 with ``xmu`` 0.4 at reltol 1e-4, run the same way with the bias block as it now stands, stopped ss_cold sample 1 at 12.01 us and tt sample 1 at 12.03 us, 10 to 30 ns after the CLK fall that ends the first decision. The same tt deck run to 12.1 us in place of 70 us passed that point, alone and with Gear integration, chgtol 1 fC, the Q and V buffers replaced, or ``xtrtol`` 7 without damping, because the end time changes the step sequence. A stop therefore shows only that a setting leaves room for one, and a setting can be judged only on whole runs.
 
-Gear integration with ``xtrtol`` 7 took 73 CPU seconds to 12.1 us against 69 s for the trapezoidal rule with ``xtrtol`` 7 alone. Run whole on the ten cases, ten at a time beside the crossings runs, it stopped ff_hot sample 1 at 12.09 us, and the other nine were still running when they were ended 25 minutes in, at about 750 CPU seconds each, ten times what the setting takes to reach 12.1 us. ``top`` takes this setting, and the sign-off run below gives its outcome on every case.
+Gear integration with ``xtrtol`` 7 took 73 CPU seconds to 12.1 us against 69 s for the trapezoidal rule with ``xtrtol`` 7 alone. Run whole on the ten cases, ten at a time beside the crossings runs, it stopped ff_hot sample 1 at 12.09 us, and the other nine were still running when they were ended 25 minutes in, at about 750 CPU seconds each, ten times what the setting takes to reach 12.1 us. A sign-off run of a fresh clone with that setting (``.ci/run``, twelve runs at a time) stopped ff_hot sample 1 again at 12.09 us after 265 CPU seconds, tt sample 2 at 20.51 us after 1,487 s, and VDDD 1.32 V sample 1 at 22.07 us after 1,545 s. The other seven had not finished at 1,868 to 1,915 CPU seconds when the run was ended 53 minutes in, so a complete run would have cost more than the first cut's. The stop at tt falls on ``id_valid_tt`` and ``screen_power``, which the first cut meets.
+
+``top`` therefore keeps the first-cut step control, trapezoidal integration at reltol 1e-4 with the 5 ns limit and the truncation error factor of 1 that the XSPICE bridges set. It loses instead the 32 kit buffers between the slice outputs and the controller's bridges, which held 128 of the deck's 950 compact-model devices. In the trial table above the buffers and the merged bias devices together cost 125 of 535 CPU seconds. The bridges read Q and V with their 5 fF wire loads against a threshold at half of VDDD, which stands for the controller's input cells, and the controller's outputs still reach the analog top through kit buffers.
 
 Parallel devices of the bias block as one instance
 --------------------------------------------------

@@ -36,31 +36,31 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-All figures below come from one whole `.ci/run` on a fresh clone of the project on 2026-12-25, which ran `signoff run` on signoff/mooring_id.toml and signoff/split_supplies.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 10,424 s on 8 cores and 79,502 ngspice CPU seconds, so it is well past CI's 120-minute limit, as the design failure notes and `signoff/pending` record. Rows that it could not judge stand in `signoff/pending` with their reasons.
+All figures below come from one whole `.ci/run` on a fresh clone of the project on 2026-12-25, which ran `signoff run` on signoff/mooring_id.toml and signoff/split_supplies.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 5,529 s on 8 cores and 42,721 ngspice CPU seconds, which is within CI's 120-minute limit on that machine but well past the 30-minute budget, as the design failure notes and `signoff/pending` record. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw. Rows that the run could not judge stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | ID valid after trigger, typical | at most 150 cycles | 63 cycles | tt, 2 samples |
-| ID valid after trigger, every corner | at most 150 cycles | 63 cycles in 5 runs, ss_cold sample 2 stopped in ngspice | tt, ss_cold, ff_hot, 2 samples each |
+| ID valid after trigger, every corner | at most 150 cycles | 63 cycles in the 4 runs at tt and ff_hot, both ss_cold runs stopped in ngspice | tt, ss_cold, ff_hot, 2 samples each |
 | ID valid, VDDA 1.32 V and VDDD 1.08 V | at most 150 cycles | 63 cycles | ff_hot, 2 samples |
 | ID valid, VDDA 1.08 V and VDDD 1.32 V | at most 150 cycles | 63 cycles in sample 1, sample 2 stopped in ngspice | ss_cold, 2 samples |
-| screen power | at most 20 uW | 8.88 to 10.70 uW | tt, 2 samples |
-| ones fraction | 0.40 to 0.60 | 0.473 | tt, 256 samples |
-| masked fraction | at most 0.25 | 0.117 | tt, 256 samples |
+| screen power | at most 20 uW | 9.05 to 10.64 uW | tt, 2 samples |
+| ones fraction | 0.40 to 0.60 | 0.555 | tt, 256 samples |
+| masked fraction | at most 0.25 | 0.203 | tt, 256 samples |
 | core flips | 0 bits | 0 in every run | tt, ss_cold, ff_hot, 32 samples each |
-| bits unmasked at typical and at the corner | mean at least 0.5 | 0.80 at tt, 0.79 at ss_cold, 0.76 at ff_hot | tt, ss_cold, ff_hot, 32 samples each |
-| effective margin ratio | 0.8 to 1.25 | 0.938 to 1.008 | every corner |
-| zero-margin flip point | within 6.7 nA | -0.72 to 1.10 nA | every corner |
-| effective margin in place, slot 0 | 0.8 to 1.25 | 0.964 to 1.017 | every corner, each margin |
-| effective margin in place, slot 15 | 0.8 to 1.25 | 0.928 to 0.981 | every corner, each margin |
-| spread of the margin reference (sigma over mean) | at most 0.25 | 0.193, 0.241 and 0.149 | tt, ss_cold, ff_hot, 32 samples each |
+| bits unmasked at typical and at the corner | mean at least 0.5 | 0.80 at tt, 0.80 at ss_cold, 0.73 at ff_hot | tt, ss_cold, ff_hot, 32 samples each |
+| effective margin ratio | 0.8 to 1.25 | 0.914 to 0.984 | every corner |
+| zero-margin flip point | within 6.7 nA | -0.84 to 1.08 nA | every corner |
+| effective margin in place, slot 0 | 0.8 to 1.25 | 0.965 to 1.042 | every corner, each margin |
+| effective margin in place, slot 15 | 0.8 to 1.25 | 0.927 to 0.987 | every corner, each margin |
+| spread of the margin reference (sigma over mean) | at most 0.25 | 0.181, 0.226 and 0.140 | tt, ss_cold, ff_hot, 32 samples each |
 | last tap delay | at most 200 ns | 72.0 to 89.3 ns | every corner and both split supplies |
-| last tap delay under mismatch | at most 200 ns | 54.3 to 146.6 ns | tt, ss_cold, ff_hot, 32 samples each |
+| last tap delay under mismatch | at most 200 ns | 55.5 to 152.2 ns | tt, ss_cold, ff_hot, 32 samples each |
 | first tap delay | at least 1 ns | 4.53 to 5.44 ns | every corner |
-| bias static current | at most 4 uA | 3.47 to 3.55 uA | every corner |
+| bias static current | at most 4 uA | 3.36 to 3.43 uA | every corner |
 | latch offset sigma over pair difference sigma (goal) | at most 0.05 | 0.011, 0.009 and 0.015 | tt, ss_cold, ff_hot, 32 samples each |
 
-The same run printed a VBM droop of 2.2, 1.7 and 2.8 mV during one decision of all sixteen slices at tt, ss_cold and ff_hot, and a latch offset sigma of 2.45, 2.31 and 3.01 nA against a pair difference sigma of 224, 247 and 206 nA.
+The same run printed a VBM droop of 2.3, 1.8 and 3.0 mV during one decision of all sixteen slices at tt, ss_cold and ff_hot, and a latch offset sigma of 2.45, 2.31 and 3.01 nA against a pair difference sigma of 224, 247 and 206 nA. The planted fault `margin_drain_switch` failed `decide_margin`, as it should. One die's ID follows it across corners: sample 1 reads ID 54709 with MASK 8194 at tt, at ff_hot and with VDDA at 1.32 V, and ID 54711 with MASK 8192 with VDDA at 1.08 V and VDDD at 1.32 V, where bit 1, masked elsewhere, reads 1.
 
 ## Sign-off
 

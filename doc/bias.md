@@ -68,6 +68,8 @@ The figures below are from the schematic, simulated with benches/bias_op.sp (`si
 | VBN settling | 0.17 us | 0.14 us | 0.21 us |
 | VBP settling | 0.15 us | 0.13 us | 0.19 us |
 
+The table comes from the design with a margin replica of 24 times and twenty single unit diodes. With the replica of 20 times and the unit diodes as one instance, the sign-off run of the held-bias design (`.ci/run` on a fresh clone, schematic) read a code-3 margin current of 36.8, 32.9 and 45.8 nA and a total static current of 3.43, 3.36 and 3.41 uA at tt, ss_cold and ff_hot.
+
 The bench also runs at the crossings of process, supply and temperature and with the passives against the devices, through `make crossings`, whose results stand in the crossings notes. At ff, -40 C, 1.32 V the stacked starve sink carries its most (509 nA in the starve NMOS devices). With a replica of 24 fingers the block drew 4.01 uA there, just over the 4 uA of bias_static, so the replica has 20 fingers, and the block draws 3.86 uA at that crossing.
 
 ## Mismatch
