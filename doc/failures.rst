@@ -253,7 +253,7 @@ The bias block holds 100 compact-model instances against 32 in a slice, so it is
    * - the twenty margin unit diodes as one instance of 20 fingers, and the units of trim legs 1 and 2 as one instance each (23 fewer instances)
      - ``margin_reference``, 32 samples at each corner
      - mean margin 23.0, 20.1 and 24.0 nA at tt, ss_cold and ff_hot against 23.3, 20.3 and 24.5 nA, spread 0.181, 0.226 and 0.141 against 0.193, 0.241 and 0.149
-     - a candidate, not yet in the design or in any sign-off run
+     - the unit diodes later became one instance with m=20, as described below, and the trim-leg units stay single
 
 With the last change, ``slice_screen`` samples 1 to 8 at tt took 34.2 CPU s a run against 47.1 s, eight at a time, and ``core_flips`` samples 1 to 4 at tt took 250.8 s against 272.6 s, the two designs run side by side four at a time. The saving in ``slice_screen`` is larger than its share of instances, 23 of 150.
 
