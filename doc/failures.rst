@@ -301,6 +301,11 @@ The held ``slice_screen`` was run on samples 1 to 32 at tt, four at a time, unde
 
 In stopped sample 9 the switch gates MP and MN, held at 0 V through 1 kOhm, swung by plus and minus 0.25 uV from one point to the next, the ringing of an undamped trapezoidal rule on a node much faster than the step. Run to 24.5 us alone, it stopped again with ``xmu`` 0.45, reltol 1e-3, chgtol 1 fC or ``gmin`` 1e-11, and ran with Gear integration (10.3 s) or with ``xmu`` 0.4 (7.8 s). With the screen's candidate (5 ns print step, 50 ns limit, chgtol 0.1 fC, ``xmu`` 0.4), ``slice_decide`` at tt, ss_cold and ff_hot gave margins of 34.489, 30.774 and 42.249 nA against 34.490, 30.777 and 42.256 nA with its 2 ns reference, and the same zero-margin flip points at tt and ss_cold. At ff_hot the flip point read +1.08 nA against -1.08 nA, the two bisection intervals next to zero, one interval being 2.2 nA or 0.05 of the margin. The candidate therefore keeps each decision within a tenth of the margin. The screens nevertheless keep the reference setting, because the candidate has run on 32 samples only and its saving, about 2.5 s a ``slice_screen`` run and 15 s a ``core_flips`` run, is small beside the cost of a stopped run in CI.
 
+Time step too small in the in-place bench at ff, -40 C and 1.32 V
+-----------------------------------------------------------------
+
+After the replica went to 20 times, ``margin_in_place`` at the crossing of ff, -40 C and 1.32 V stopped with ``Timestep too small`` 1.14 us into the supply ramp, naming node ``iref`` (``make crossings``, schematic). With the replica of 24 times the same crossing had run and read 0.968 to 0.973 for slot 0. The other five crossings and the three corners of the sign-off run ran through. The stop lies in the supply ramp, as the earlier whole-circuit stops at ss_cold did, and no cause specific to this crossing was found. It is not mended, and the crossing stands in ``signoff/pending``.
+
 Whole-circuit step control, second round
 ----------------------------------------
 
