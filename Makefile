@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl generated test unit controller signoff crossings clean
+.PHONY: all rtl generated test unit controller signoff crossings top-faults clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
@@ -53,6 +53,20 @@ crossings:
 	mkdir -p build
 	status=0; $(CROSSING_COMMAND) | tee build/crossings.log || status=$$?; \
 	$(PYTHON) benches/crossings.py build/crossings.log build/crossings/spec/values.csv "$(CROSSING_COMMAND)" > doc/crossings.md; \
+	exit $$status
+
+# An abort and restart of the whole circuit beside the undisturbed screen of the same draws, and a screen with
+# IREF open, outside CI. The table is written even when a run fails, and the target then fails.
+ABORT_COMMAND := $(SIGNOFF) sim benches/top_faults.toml top top_abort --corner tt --samples 2 -j 4 --out build/top_faults
+IREF_ABSENT_COMMAND := $(SIGNOFF) sim benches/top_faults.toml top_iref_absent --corner tt --samples 2 -j 2 --out build/top_faults_iref
+
+top-faults: rtl
+	mkdir -p build
+	status=0; \
+	$(ABORT_COMMAND) > build/top_faults.log 2>&1 & abort=$$!; \
+	$(IREF_ABSENT_COMMAND) > build/top_faults_iref.log 2>&1 || status=1; \
+	wait $$abort || status=1; \
+	$(PYTHON) benches/top_faults.py build/top_faults build/top_faults_iref "$(ABORT_COMMAND)" "$(IREF_ABSENT_COMMAND)" > doc/top_faults.md || status=1; \
 	exit $$status
 
 clean:

@@ -78,6 +78,10 @@ xmarginref margin_reference vbm_copy 0 0 sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0
 
 .csparam supply={vdd}
 
+* The step must be cut ahead of each regeneration, so device charges count in the truncation error here as in
+* the screens. With the default tolerance the run at ff, -40 C and 1.32 V stopped 40 ns into the plus decision.
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 

@@ -1,4 +1,4 @@
-"""Write top.sp, the whole-macro deck, whose buffer rows and bridge vectors are regular, and its two split-supply copies."""
+"""Write top.sp, the whole-macro deck, whose buffer rows and bridge vectors are regular, with its split-supply and fault copies."""
 
 from pathlib import Path
 
@@ -110,7 +110,44 @@ def split_deck(name):
     return f"* {name}: the top deck with {about}\n" + text.split("\n", 1)[1]
 
 
+# The fault decks take the step control that completed every whole-circuit run tried. It costs about a third more
+# than the first cut's, but a fault deck's own step sequence must not end in a stop.
+FAULT_STEP_CONTROL = ".option chgtol=1e-16 xtrtol=7\n\n.control\n"
+
+
+def iref_absent_deck():
+    """The top deck with nothing on the IREF pin."""
+    text = deck().replace("* reference from a source with a real output impedance\niiref vdda iref dc 2u\nrirefout vdda iref 10meg\n",
+                          "* IREF left open\n", 1)
+    text = text.replace(".control\n", FAULT_STEP_CONTROL, 1)
+    return "* top_iref_absent: the top deck with no reference current\n" + text.split("\n", 1)[1]
+
+
+# EN falls 0.2 us into the high phase of plus decision 4 and rises again once the bias has been off for two cycles.
+ABORT = (23.7e-6, 29.7e-6)
+CLOCKS = [f"xanalog.ck{i}" for i in BITS]
+
+
+def abort_deck():
+    """The top deck with EN dropped in the middle of the plus phase and raised again, run to the end of the restart."""
+    drop, restart = ABORT
+    edge = 2e-9
+    raised = (f"ven en 0 pwl(0 0 5.2u 0 5.202u {{vddd}} {drop * 1e6:g}u {{vddd}} {(drop + edge) * 1e6:g}u 0 "
+              f"{restart * 1e6:g}u 0 {(restart + edge) * 1e6:g}u {{vddd}})")
+    text = deck().replace("ven en 0 pwl(0 0 5.2u 0 5.202u {vddd})", raised, 1)
+    text = text.replace("* reset, enable and trim 3 from the system", "* reset and trim 3 from the system, enable dropped mid-screen and raised again", 1)
+    text = text.replace("tran 20n 70u 0 5n", "tran 20n 95u 0 5n", 1)
+    text = text.replace(".control\n", FAULT_STEP_CONTROL, 1)
+    text = text.replace("+ vdda 0 vddd 0 mooring_id_analog", "+ vdda_macro 0 vddd 0 mooring_id_analog\n\n* the macro's own supply current, without the reference\nvmacro vdda vdda_macro 0", 1)
+    text = text.replace("save vdda#branch ", "save vdda#branch vmacro#branch " + " ".join(CLOCKS) + " ", 1)
+    text = text.replace("linearize ", "linearize vmacro#branch " + " ".join(CLOCKS) + " ", 1)
+    text = text.replace("wrdata top.txt ", "wrdata top.txt i(vmacro) " + " ".join(f"v({name})" for name in CLOCKS) + " ", 1)
+    return "* top_abort: the top deck with EN dropped during the plus phase and raised again\n" + text.split("\n", 1)[1]
+
+
 if __name__ == "__main__":
     Path(__file__).with_name("top.sp").write_text(deck())
     for name in SPLIT:
         Path(__file__).with_name(f"{name}.sp").write_text(split_deck(name))
+    Path(__file__).with_name("top_iref_absent.sp").write_text(iref_absent_deck())
+    Path(__file__).with_name("top_abort.sp").write_text(abort_deck())

@@ -37,14 +37,14 @@ def clean(waves, name, time, supply):
     return bit
 
 
-def read(waves, supply, period):
-    """Decode one start-up screen of the whole macro from its pin waveforms."""
+def read(waves, supply, period, since=0.0):
+    """Decode the start-up screen of the whole macro that is triggered after time since, from its pin waveforms."""
     rises = waveform.crossings(waves, "v(clk)", supply / 2, rising=True)
     if len(rises) < 2:
         raise waveform.WaveformError("the clock has fewer than two rising edges")
 
-    armed = [index for index, time in enumerate(rises)
-             if clean(waves, "v(rst_n)", time, supply) and clean(waves, "v(en)", time, supply)]
+    armed = [index for index, time in enumerate(rises) if time >= since
+             and clean(waves, "v(rst_n)", time, supply) and clean(waves, "v(en)", time, supply)]
     if not armed:
         raise waveform.WaveformError("no clock edge sees reset released and enable high")
     trigger = armed[0]
@@ -66,7 +66,7 @@ def read(waves, supply, period):
     identity = [clean(waves, f"v(id{i})", end, supply) for i in range(BITS)]
     mask = [clean(waves, f"v(mask{i})", end, supply) for i in range(BITS)]
 
-    decides = waveform.crossings(waves, "v(decide)", supply / 2, rising=False)
+    decides = [time for time in waveform.crossings(waves, "v(decide)", supply / 2, rising=False) if time > rises[trigger]]
     if not decides:
         raise waveform.WaveformError("decide never falls")
     decisions = [clean(waves, f"v(q{i})", decides[0] + 0.1 * period, supply) for i in range(BITS)]

@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy
+
 from . import identity, screen, waveform
 
 PERIOD = 1e-6
@@ -46,12 +48,13 @@ def core_flips():
     print(f"resolve_ns = {resolve_time(corner_waves, 'v(ck0)', 'v(v0)', supply()):.4f}")
 
 
-def top():
-    waves = waveform.read(folder() / "top.txt")
+def top(waves=None, since=0.0):
+    if waves is None:
+        waves = waveform.read(folder() / "top.txt")
 
     # The split-supply decks hold VDDD away from the corner's level and save it.
     supply_volts = float(waves["v(vddd)"][-1]) if "v(vddd)" in waves else float(os.environ["SIGNOFF_VDDD"])
-    readout = identity.read(waves, supply_volts, PERIOD)
+    readout = identity.read(waves, supply_volts, PERIOD, since)
     if readout is None:
         print("id_valid never rose")
         return
@@ -64,8 +67,37 @@ def top():
         print(f"valid_cycles = {readout.cycles}")
 
 
+def abort():
+    """Clock lines and supply current between an abort and the restart, then the restart's own screen."""
+    waves = waveform.read(folder() / "top.txt")
+    logic = float(os.environ["SIGNOFF_VDDD"])
+    restart = waveform.crossings(waves, "v(en)", logic / 2, rising=True)[-1]
+    decide_falls = [time for time in waveform.crossings(waves, "v(decide)", logic / 2, rising=False) if time < restart]
+    bias_falls = [time for time in waveform.crossings(waves, "v(bias_en)", logic / 2, rising=False) if time < restart]
+    if not decide_falls or not bias_falls:
+        raise waveform.WaveformError("the screen was not running when EN fell")
+
+    # every slice clock low from one cycle after the last decide pulse until the restart
+    times = waves["time"]
+    stopped = (times >= decide_falls[-1] + PERIOD) & (times <= restart)
+    clocks = [name for name in waves if name.startswith("v(xanalog.ck")]
+    if len(clocks) != 16 or not stopped.any():
+        raise waveform.WaveformError("the waveform lacks the sixteen slice clocks or the stopped interval")
+    high = [name for name in clocks if waves[name][stopped].max() > 0.3 * supply()]
+    print(f"clocks_high_after_abort = {len(high)}")
+
+    # idle supply current once the bias has been off for a cycle
+    idle = (times >= bias_falls[-1] + PERIOD) & (times <= restart)
+    current = waves.get("i(vmacro)", waves.get("vmacro#branch"))
+    if current is None or not idle.any():
+        raise waveform.WaveformError("the waveform lacks the macro's supply current in the idle interval")
+    print(f"idle_current_na = {numpy.mean(current[idle]) * 1e9:.3f}")
+
+    top(waves, restart)
+
+
 def main(argv):
-    benches = {"slice_screen": slice_screen, "core_flips": core_flips, "top": top}
+    benches = {"slice_screen": slice_screen, "core_flips": core_flips, "top": top, "abort": abort}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: python3 -m readout.post {{{','.join(benches)}}}")
     try:

@@ -61,3 +61,24 @@ def write(path, waves):
         stream.write(" ".join(names) + "\n")
         for row in table:
             stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def abort_screen(identity, mask, decisions, stuck_clock=None, idle_current=2e-9, first=6, restart=30, valid_after=63):
+    """A screen dropped after ten decisions and triggered again, with the sixteen slice clocks and the macro's current."""
+    waves = top_screen(identity, mask, decisions, trigger=restart, valid_after=valid_after)
+    times = waves["time"]
+    rises = [0.5e-6 + k * PERIOD for k in range(restart + valid_after + 3)]
+
+    aborted = (times > rises[first] - 0.3e-6) & (times < rises[first + 14] + 0.2e-6)
+    waves["v(en)"] = numpy.where(aborted | (times > rises[restart] - 0.3e-6), SUPPLY, 0.0)
+    waves["v(decide)"] = numpy.maximum(square(times, rises[first + 6], 10), waves["v(decide)"])
+    biased = (times > rises[first + 2]) & (times < rises[first + 18])
+    waves["v(bias_en)"] = numpy.where(biased, SUPPLY, waves["v(bias_en)"])
+
+    for i in range(16):
+        clock = numpy.interp(times - 5e-9 * (i + 1), times, waves["v(decide)"], left=0.0)
+        if i == stuck_clock:
+            clock = numpy.where((times > rises[first + 15]) & (times < rises[restart]), SUPPLY, clock)
+        waves[f"v(xanalog.ck{i})"] = clock
+    waves["i(vmacro)"] = numpy.where(waves["v(bias_en)"] > SUPPLY / 2, 5e-6, idle_current)
+    return waves

@@ -32,5 +32,18 @@ def test_split_supply_decks_differ_from_top_only_in_the_controller_supply():
         assert lines[1:held] + lines[held + 2:] == plain.splitlines()[1:]
 
 
+def test_fault_decks_are_what_the_script_writes():
+    top = generator("top")
+    assert (BENCHES / "top_iref_absent.sp").read_text() == top.iref_absent_deck()
+    assert (BENCHES / "top_abort.sp").read_text() == top.abort_deck()
+
+
+def test_fault_decks_keep_every_device_of_top():
+    top = generator("top")
+    devices = [line for line in top.deck().splitlines() if line[:1].lower() in ("x", "a")]
+    for deck in (top.iref_absent_deck(), top.abort_deck()):
+        assert [line for line in deck.splitlines() if line[:1].lower() in ("x", "a")] == devices
+
+
 def test_typical_corner_is_what_its_script_writes():
     assert (BENCHES / "typical_corner.spice").read_text() == generator("typical_corner").text()

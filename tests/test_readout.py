@@ -149,3 +149,48 @@ def test_screen_cut_short_fails(tmp_path):
     short = {name: values[: len(values) // 2] for name, values in waves.items()}
     with pytest.raises(waveform.WaveformError):
         judged(tmp_path, short)
+
+
+# abort and restart
+
+def aborted(tmp_path, monkeypatch, capsys, **changes):
+    from readout import post
+    settings = {"identity": IDENTITY, "mask": MASK, "decisions": IDENTITY} | changes
+    synthetic.write(tmp_path / "top.txt", synthetic.abort_screen(**settings))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(synthetic.SUPPLY))
+    post.abort()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_clean_abort_reads_the_restart_alone(tmp_path, monkeypatch, capsys):
+    figures = aborted(tmp_path, monkeypatch, capsys)
+    assert figures["clocks_high_after_abort"] == "0"
+    assert float(figures["idle_current_na"]) == pytest.approx(2.0, rel=1e-3)
+    assert figures["valid_cycles"] == "63"
+    assert int(figures["id_code"]) == identity.code(IDENTITY)
+
+
+def test_clock_left_high_after_abort_is_counted(tmp_path, monkeypatch, capsys):
+    assert aborted(tmp_path, monkeypatch, capsys, stuck_clock=15)["clocks_high_after_abort"] == "1"
+
+
+def test_idle_current_scales(tmp_path, monkeypatch, capsys):
+    figures = aborted(tmp_path, monkeypatch, capsys, idle_current=10e-9)
+    assert float(figures["idle_current_na"]) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_restart_counts_cycles_from_its_own_trigger(tmp_path, monkeypatch, capsys):
+    assert aborted(tmp_path, monkeypatch, capsys, valid_after=70)["valid_cycles"] == "70"
+
+
+def test_abort_without_clocks_fails(tmp_path, monkeypatch):
+    from readout import post
+    waves = synthetic.abort_screen(IDENTITY, MASK, IDENTITY)
+    synthetic.write(tmp_path / "top.txt", {name: values for name, values in waves.items() if "xanalog" not in name})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(synthetic.SUPPLY))
+    with pytest.raises(waveform.WaveformError):
+        post.abort()

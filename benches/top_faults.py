@@ -1,0 +1,91 @@
+import datetime
+import pathlib
+import re
+import sys
+
+SAMPLES = (1, 2)
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+IDLE_LIMIT_NA = 100
+ALL_MASKED = 0xFFFF
+
+
+def figures(runs, bench, sample, log="post.log"):
+    path = pathlib.Path(runs) / "spec" / bench / f"tt_sample_{sample}" / log
+    return dict(FIGURE.findall(path.read_text())) if path.exists() else {}
+
+
+def code(value):
+    return f"0x{int(value):04X}" if value is not None else "missing"
+
+
+def abort_rows(runs):
+    rows = []
+    failed = False
+    for sample in SAMPLES:
+        undisturbed = figures(runs, "top", sample)
+        restart = figures(runs, "top_abort", sample)
+        pair = [(found.get("id_code"), found.get("mask_code")) for found in (undisturbed, restart)]
+        equal = all(None not in codes for codes in pair) and pair[0] == pair[1]
+        high = restart.get("clocks_high_after_abort", "missing")
+        idle = restart.get("idle_current_na")
+        valid = restart.get("valid_cycles")
+        rows.append(f"| {sample} | {code(pair[0][0])}, {code(pair[0][1])} | {code(pair[1][0])}, {code(pair[1][1])} "
+                    f"| {'yes' if equal else 'no'} | {high} | {idle + ' nA' if idle else 'missing'} "
+                    f"| {valid + ' cycles' if valid else 'missing'} |")
+        failed |= not equal or high != "0" or idle is None or float(idle) > IDLE_LIMIT_NA or valid is None or int(valid) > 150
+    return rows, failed
+
+
+def iref_rows(runs):
+    rows = []
+    failed = False
+    for sample in SAMPLES:
+        found = figures(runs, "top_iref_absent", sample)
+        mask = found.get("mask_code")
+        unmasked = found.get("unmasked_bits", "missing")
+        power = figures(runs, "top_iref_absent", sample, "run.log").get("power_uw")
+        rows.append(f"| {sample} | {code(mask)} | {unmasked} | {power + ' uW' if power else 'missing'} |")
+        failed |= mask is None or int(mask) != ALL_MASKED or unmasked != "0"
+    return rows, failed
+
+
+def main(abort_runs, iref_runs, abort_command, iref_command):
+    aborts, abort_failed = abort_rows(abort_runs)
+    irefs, iref_failed = iref_rows(iref_runs)
+    lines = [
+        "# Start-up faults",
+        "",
+        "This file is written by `make top-faults` through benches/top_faults.py, from the runs of the two commands",
+        "below. Every run simulates the whole circuit on transistors (schematic) at tt, and the two samples draw the",
+        "same mismatch as the two samples of the `top` rows.",
+        "",
+        f"Run on {datetime.date.today().isoformat()} with `{abort_command}` and `{iref_command}`.",
+        "",
+        "## Abort and restart",
+        "",
+        "`top_abort` drops EN 0.2 us into the high phase of the fourth plus decision and raises it again once the bias",
+        "has been off for two cycles. The slice clocks are judged from one clock period after the last DECIDE pulse",
+        "until EN rises again. The idle current is the macro's own VDDA current, without the reference, averaged from",
+        f"one period after BIAS_EN falls until EN rises, and is held to {IDLE_LIMIT_NA} nA. The restart must be valid",
+        "within 150 cycles of its own trigger and give the ID and MASK of the undisturbed screen (`top`).",
+        "",
+        "| Sample | Undisturbed ID, MASK | Restart ID, MASK | Equal | Slice clocks high after the abort | Idle current after the abort | Restart valid after |",
+        "|---|---|---|---|---|---|---|",
+        *aborts,
+        "",
+        "## IREF open",
+        "",
+        "`top_iref_absent` runs the screen with nothing on the IREF pin. Every bit must be masked. The analog power",
+        "is averaged over the screen, as for the `screen_power` row, and is given for the integrator, with no limit.",
+        "",
+        "| Sample | MASK | Unmasked bits | Analog power during the screen |",
+        "|---|---|---|---|",
+        *irefs,
+        "",
+    ]
+    print("\n".join(lines))
+    return 1 if abort_failed or iref_failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(*sys.argv[1:]))
