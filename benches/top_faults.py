@@ -5,6 +5,7 @@ import sys
 
 SAMPLES = (1, 2)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+CPU = re.compile(r"^ngspice cpu seconds = (\S+)$", re.M)
 IDLE_LIMIT_NA = 100
 ALL_MASKED = 0xFFFF
 
@@ -49,9 +50,21 @@ def iref_rows(runs):
     return rows, failed
 
 
+def cpu_seconds(runs, bench, sample):
+    path = pathlib.Path(runs) / "spec" / bench / f"tt_sample_{sample}" / "run.log"
+    found = CPU.findall(path.read_text()) if path.exists() else []
+    return found[-1] if found else None
+
+
+def cpu_text(runs, bench):
+    seconds = [cpu_seconds(runs, bench, sample) for sample in SAMPLES]
+    return f"`{bench}` " + " and ".join(f"{float(value):,.0f}" if value else "missing" for value in seconds)
+
+
 def main(abort_runs, iref_runs, abort_command, iref_command):
     aborts, abort_failed = abort_rows(abort_runs)
     irefs, iref_failed = iref_rows(iref_runs)
+    cpu = ", ".join([cpu_text(abort_runs, "top"), cpu_text(abort_runs, "top_abort"), cpu_text(iref_runs, "top_iref_absent")])
     lines = [
         "# Start-up faults",
         "",
@@ -66,8 +79,10 @@ def main(abort_runs, iref_runs, abort_command, iref_command):
         "`top_abort` drops EN 0.2 us into the high phase of the fourth plus decision and raises it again once the bias",
         "has been off for two cycles. The slice clocks are judged from one clock period after the last DECIDE pulse",
         "until EN rises again. The idle current is the macro's own VDDA current, without the reference, averaged from",
-        f"one period after BIAS_EN falls until EN rises, and is held to {IDLE_LIMIT_NA} nA. The restart must be valid",
-        "within 150 cycles of its own trigger and give the ID and MASK of the undisturbed screen (`top`).",
+        f"one period after BIAS_EN falls until EN rises, and is held to {IDLE_LIMIT_NA} nA. It includes the current of the",
+        "10 GOhm shunt that the configuration places on every node, about 0.12 nA for each node held at 1.2 V. The",
+        "restart must be valid within 150 cycles of its own trigger and give the ID and MASK of the undisturbed screen",
+        "(`top`).",
         "",
         "| Sample | Undisturbed ID, MASK | Restart ID, MASK | Equal | Slice clocks high after the abort | Idle current after the abort | Restart valid after |",
         "|---|---|---|---|---|---|---|",
@@ -81,6 +96,8 @@ def main(abort_runs, iref_runs, abort_command, iref_command):
         "| Sample | MASK | Unmasked bits | Analog power during the screen |",
         "|---|---|---|---|",
         *irefs,
+        "",
+        f"ngspice CPU seconds of the two samples: {cpu}.",
         "",
     ]
     print("\n".join(lines))

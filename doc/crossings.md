@@ -5,7 +5,7 @@ Each block's shortest bench runs on the schematic at the crossings of process, s
 the passives' worst case against the devices' best and the reverse, as benches/crossings.toml defines them.
 Rows with mismatch samples run two samples here, so their sigma is only a sign that the bench works.
 
-Run on 2026-12-25 with `signoff sim benches/crossings.toml slice_decide latch_offset delay_taps bias_op margin_in_place --corner ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,ff_hot_passives_wcs,ss_cold_passives_bcs --samples 2 --out build/crossings`.
+Run on 2026-12-26 with `signoff sim benches/crossings.toml slice_decide latch_offset delay_taps bias_op margin_in_place --corner ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,ff_hot_passives_wcs,ss_cold_passives_bcs --samples 2 --out build/crossings`.
 
 | Row | Limit | ss_cold_high | ff_hot_low | ss_hot_low | ff_cold_high | ff_hot_passives_wcs | ss_cold_passives_bcs |
 |---|---|---|---|---|---|---|---|
@@ -19,10 +19,9 @@ Run on 2026-12-25 with `signoff sim benches/crossings.toml slice_decide latch_of
 | delay_last_tap_vddd_high (vddd=1.32) | at most 200 | 71.98 ns | 77.85 ns | 86.31 ns | 59.25 ns | 95.68 ns | 67.66 ns |
 | delay_insertion | at least 1 | 4.743 ns | 4.552 ns | 5.801 ns | 3.362 ns | 5.117 ns | 5.003 ns |
 | bias_static | at most 4 | 3.418 uA | 3.359 uA | 3.138 uA | 3.863 uA | 3.408 uA | 3.365 uA |
-| in_place_margin_first | at least 0.8, at most 1.25 | 0.9884 to 0.9898 | 0.9856 to 0.9872 | 0.9999 to 1.001 | stopped | 0.9671 to 0.9678 | 1.012 to 1.014 |
-| in_place_margin_last | at least 0.8, at most 1.25 | 0.9541 to 0.9543 | 0.9512 to 0.9518 | 0.9662 to 0.9757 | stopped | 0.9323 to 0.9344 | 0.9713 to 0.9717 |
+| in_place_margin_first | at least 0.8, at most 1.25 | 0.9882 to 0.9884 | 0.9872 to 0.9875 | 1.001 to 1.002 | 0.9674 to 0.9674 | 0.9671 to 0.9676 | 1.014 to 1.014 |
+| in_place_margin_last | at least 0.8, at most 1.25 | 0.9508 to 0.9509 | 0.9519 to 0.9521 | 0.9721 to 0.9731 | 0.927 to 0.9271 | 0.9336 to 0.9339 | 0.972 to 0.9721 |
 
 ## Other output
 
-- `row in_place_margin_first, not measured: 1 of 6 runs gave no value: at ff_cold_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.14017e-06, timestep = 2.5e-21: trouble with node "iref", tran simulation(s) aborted; see build/crossings/spec/margin_in_place/ff_cold_high/run.log`
-- `row in_place_margin_last, not measured: 1 of 6 runs gave no value: at ff_cold_high, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.14017e-06, timestep = 2.5e-21: trouble with node "iref", tran simulation(s) aborted; see build/crossings/spec/margin_in_place/ff_cold_high/run.log`
+None.
