@@ -214,6 +214,8 @@ The sign-off run of the repaired design, on a fresh clone and on another machine
 
 The sign-off run of the held-bias design (``.ci/run`` on a fresh clone, this machine) took 5,529 s on 8 cores and 42,721 ngspice CPU seconds. ``top`` took 14,169 s in 6 runs and the split-supply decks 8,988 s in 4 runs. Each of the seven whole-circuit runs that completed took 2,603 to 2,922 s, against 4,205 to 4,476 s before, and three stopped (ss_cold samples 1 and 2 at 32.03 us and 20.06 us, and VDDD 1.32 V sample 2 at 17.03 us). ``core_flips`` took 14,527 s in 96 runs (114 to 219 s a run, against 27,114 s), ``slice_screen`` 2,588 s in 256 runs (9 to 16 s a run, against 12,047 s), and the other benches and the planted fault 2,449 s together. The whole-circuit runs are now half of the CPU time and ``core_flips`` a third, so the 30-minute budget (14,400 CPU seconds) is still missed by about three times.
 
+The sign-off run that added the charge tolerance to ``margin_in_place`` (``.ci/run`` on a fresh clone, this machine, with other simulations sharing the machine for about its first 20 minutes) took 6,241 s on 8 cores and 43,703 ngspice CPU seconds. The ten whole-circuit runs took 25,130 s, ``core_flips`` 13,101 s, ``slice_screen`` 2,822 s and ``margin_in_place`` 925 s in 3 runs (303 to 312 s, against 186 to 209 s without the charge tolerance). The same three whole-circuit runs stopped at the same times as before, since the decks had not changed. The whole-circuit fault runs of ``make top-faults`` would add about 14,000 CPU seconds, which is why they run outside CI.
+
 Split-supply runs at the end of the sign-off run
 ------------------------------------------------
 

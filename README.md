@@ -36,7 +36,7 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-All figures below come from one whole `.ci/run` on a fresh clone of the project on 2026-12-25, which ran `signoff run` on signoff/mooring_id.toml and signoff/split_supplies.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 5,529 s on 8 cores and 42,721 ngspice CPU seconds, which is within CI's 120-minute limit on that machine but well past the 30-minute budget, as the design failure notes and `signoff/pending` record. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw. Rows that the run could not judge stand in `signoff/pending` with their reasons.
+All figures below come from one whole `.ci/run` on a fresh clone of the project on 2026-12-26, which ran `signoff run` on signoff/mooring_id.toml and signoff/split_supplies.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 6,241 s on 8 cores, of which about the first 20 minutes shared the machine with other simulations, and 43,703 ngspice CPU seconds, which is within CI's 120-minute limit but well past the 30-minute budget, as the design failure notes and `signoff/pending` record. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw. Rows that the run could not judge stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -51,8 +51,8 @@ All figures below come from one whole `.ci/run` on a fresh clone of the project 
 | bits unmasked at typical and at the corner | mean at least 0.5 | 0.80 at tt, 0.80 at ss_cold, 0.73 at ff_hot | tt, ss_cold, ff_hot, 32 samples each |
 | effective margin ratio | 0.8 to 1.25 | 0.914 to 0.984 | every corner |
 | zero-margin flip point | within 6.7 nA | -0.84 to 1.08 nA | every corner |
-| effective margin in place, slot 0 | 0.8 to 1.25 | 0.965 to 1.042 | every corner, each margin |
-| effective margin in place, slot 15 | 0.8 to 1.25 | 0.927 to 0.987 | every corner, each margin |
+| effective margin in place, slot 0 | 0.8 to 1.25 | 0.966 to 1.016 | every corner, each margin |
+| effective margin in place, slot 15 | 0.8 to 1.25 | 0.928 to 0.979 | every corner, each margin |
 | spread of the margin reference (sigma over mean) | at most 0.25 | 0.181, 0.226 and 0.140 | tt, ss_cold, ff_hot, 32 samples each |
 | last tap delay | at most 200 ns | 72.0 to 89.3 ns | every corner and both split supplies |
 | last tap delay under mismatch | at most 200 ns | 55.5 to 152.2 ns | tt, ss_cold, ff_hot, 32 samples each |
@@ -61,6 +61,8 @@ All figures below come from one whole `.ci/run` on a fresh clone of the project 
 | latch offset sigma over pair difference sigma (goal) | at most 0.05 | 0.011, 0.009 and 0.015 | tt, ss_cold, ff_hot, 32 samples each |
 
 The same run printed a VBM droop of 2.3, 1.8 and 3.0 mV during one decision of all sixteen slices at tt, ss_cold and ff_hot, and a latch offset sigma of 2.45, 2.31 and 3.01 nA against a pair difference sigma of 224, 247 and 206 nA. The planted fault `margin_drain_switch` failed `decide_margin`, as it should. One die's ID follows it across corners: sample 1 reads ID 54709 with MASK 8194 at tt, at ff_hot and with VDDA at 1.32 V, and ID 54711 with MASK 8192 with VDDA at 1.08 V and VDDD at 1.32 V, where bit 1, masked elsewhere, reads 1.
+
+Outside CI, `make top-faults` runs the whole circuit at tt through an abort and restart and through a screen with IREF open, two samples each, on the schematic. Its last run, recorded in doc/top_faults.md, kept every slice clock low after the abort, drew 76 nA idle, restarted to the undisturbed ID and MASK in 63 cycles, and masked all 16 bits with IREF open, where the macro drew 81 to 82 uW during the screen.
 
 ## Sign-off
 
