@@ -2,17 +2,35 @@ import datetime
 import pathlib
 import re
 import sys
+import tomllib
 
 SAMPLES = (1, 2)
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 CPU = re.compile(r"^ngspice cpu seconds = (\S+)$", re.M)
-IDLE_LIMIT_NA = 100
-ALL_MASKED = 0xFFFF
+ROWS = tomllib.loads((pathlib.Path(__file__).with_name("top_faults.toml")).read_text())["spec"]
 
 
 def figures(runs, bench, sample, log="post.log"):
     path = pathlib.Path(runs) / "spec" / bench / f"tt_sample_{sample}" / log
     return dict(FIGURE.findall(path.read_text())) if path.exists() else {}
+
+
+def missed(bench, found):
+    """Whether a run misses, or did not print, a figure that a row of the fault configuration judges."""
+    for row in ROWS:
+        row_bench, name = row["figure"].split(".")
+        if row_bench != bench:
+            continue
+        if name not in found:
+            return True
+        value = float(found[name])
+        if value < row.get("min", value) or value > row.get("max", value):
+            return True
+    return False
+
+
+def row_limit(name):
+    return next(row for row in ROWS if row["name"] == name)["max"]
 
 
 def code(value):
@@ -33,7 +51,7 @@ def abort_rows(runs):
         rows.append(f"| {sample} | {code(pair[0][0])}, {code(pair[0][1])} | {code(pair[1][0])}, {code(pair[1][1])} "
                     f"| {'yes' if equal else 'no'} | {high} | {idle + ' nA' if idle else 'missing'} "
                     f"| {valid + ' cycles' if valid else 'missing'} |")
-        failed |= not equal or high != "0" or idle is None or float(idle) > IDLE_LIMIT_NA or valid is None or int(valid) > 150
+        failed |= not equal or missed("top_abort", restart)
     return rows, failed
 
 
@@ -46,7 +64,7 @@ def iref_rows(runs):
         unmasked = found.get("unmasked_bits", "missing")
         power = figures(runs, "top_iref_absent", sample, "run.log").get("power_uw")
         rows.append(f"| {sample} | {code(mask)} | {unmasked} | {power + ' uW' if power else 'missing'} |")
-        failed |= mask is None or int(mask) != ALL_MASKED or unmasked != "0"
+        failed |= missed("top_iref_absent", found)
     return rows, failed
 
 
@@ -79,10 +97,11 @@ def main(abort_runs, iref_runs, abort_command, iref_command):
         "`top_abort` drops EN 0.2 us into the high phase of the fourth plus decision and raises it again once the bias",
         "has been off for two cycles. The slice clocks are judged from one clock period after the last DECIDE pulse",
         "until EN rises again. The idle current is the macro's own VDDA current, without the reference, averaged from",
-        f"one period after BIAS_EN falls until EN rises, and is held to {IDLE_LIMIT_NA} nA. It includes the current of the",
+        f"one period after BIAS_EN falls until EN rises, and is held to {row_limit('abort_idle_current'):g} nA. It includes the current of the",
         "10 GOhm shunt that the configuration places on every node, about 0.12 nA for each node held at 1.2 V. The",
-        "restart must be valid within 150 cycles of its own trigger and give the ID and MASK of the undisturbed screen",
-        "(`top`).",
+        f"restart must be valid within {row_limit('abort_restart_valid'):g} cycles of its own trigger and give the ID and MASK of",
+        "the undisturbed screen (`top`). The limits are the rows of benches/top_faults.toml, and the ID and MASK are",
+        "compared here.",
         "",
         "| Sample | Undisturbed ID, MASK | Restart ID, MASK | Equal | Slice clocks high after the abort | Idle current after the abort | Restart valid after |",
         "|---|---|---|---|---|---|---|",

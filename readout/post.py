@@ -71,7 +71,10 @@ def abort():
     """Clock lines and supply current between an abort and the restart, then the restart's own screen."""
     waves = waveform.read(folder() / "top.txt")
     logic = float(os.environ["SIGNOFF_VDDD"])
-    restart = waveform.crossings(waves, "v(en)", logic / 2, rising=True)[-1]
+    enables = waveform.crossings(waves, "v(en)", logic / 2, rising=True)
+    if not enables:
+        raise waveform.WaveformError("EN never rises")
+    restart = enables[-1]
     decide_falls = [time for time in waveform.crossings(waves, "v(decide)", logic / 2, rising=False) if time < restart]
     bias_falls = [time for time in waveform.crossings(waves, "v(bias_en)", logic / 2, rising=False) if time < restart]
     if not decide_falls or not bias_falls:

@@ -194,3 +194,15 @@ def test_abort_without_clocks_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", str(synthetic.SUPPLY))
     with pytest.raises(waveform.WaveformError):
         post.abort()
+
+
+def test_abort_with_en_never_high_fails(tmp_path, monkeypatch):
+    from readout import post
+    waves = synthetic.abort_screen(IDENTITY, MASK, IDENTITY)
+    waves["v(en)"] = waves["v(en)"] * 0
+    synthetic.write(tmp_path / "top.txt", waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(synthetic.SUPPLY))
+    with pytest.raises(waveform.WaveformError):
+        post.abort()

@@ -63,3 +63,8 @@ def test_missing_restart_run_fails(tmp_path, capsys):
     write_runs(tmp_path, {1: UNDISTURBED[1]})
     assert generator("top_faults").main(tmp_path, tmp_path / "iref", "abort command", "iref command") == 1
     assert "missing" in sample_line(capsys.readouterr().out, 2)
+
+
+def test_restart_past_its_cycle_limit_fails(tmp_path):
+    write_runs(tmp_path, UNDISTURBED, valid="151")
+    assert generator("top_faults").main(tmp_path, tmp_path / "iref", "abort command", "iref command") == 1

@@ -13,8 +13,9 @@ has been off for two cycles. The slice clocks are judged from one clock period a
 until EN rises again. The idle current is the macro's own VDDA current, without the reference, averaged from
 one period after BIAS_EN falls until EN rises, and is held to 100 nA. It includes the current of the
 10 GOhm shunt that the configuration places on every node, about 0.12 nA for each node held at 1.2 V. The
-restart must be valid within 150 cycles of its own trigger and give the ID and MASK of the undisturbed screen
-(`top`).
+restart must be valid within 150 cycles of its own trigger and give the ID and MASK of
+the undisturbed screen (`top`). The limits are the rows of benches/top_faults.toml, and the ID and MASK are
+compared here.
 
 | Sample | Undisturbed ID, MASK | Restart ID, MASK | Equal | Slice clocks high after the abort | Idle current after the abort | Restart valid after |
 |---|---|---|---|---|---|---|
