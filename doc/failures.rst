@@ -303,7 +303,7 @@ The held ``slice_screen`` was run on samples 1 to 32 at tt, four at a time, unde
 
 In stopped sample 9 the switch gates MP and MN, held at 0 V through 1 kOhm, swung by plus and minus 0.25 uV from one point to the next, the ringing of an undamped trapezoidal rule on a node much faster than the step. Run to 24.5 us alone, it stopped again with ``xmu`` 0.45, reltol 1e-3, chgtol 1 fC or ``gmin`` 1e-11, and ran with Gear integration (10.3 s) or with ``xmu`` 0.4 (7.8 s). With the screen's candidate (5 ns print step, 50 ns limit, chgtol 0.1 fC, ``xmu`` 0.4), ``slice_decide`` at tt, ss_cold and ff_hot gave margins of 34.489, 30.774 and 42.249 nA against 34.490, 30.777 and 42.256 nA with its 2 ns reference, and the same zero-margin flip points at tt and ss_cold. At ff_hot the flip point read +1.08 nA against -1.08 nA, the two bisection intervals next to zero, one interval being 2.2 nA or 0.05 of the margin. The candidate therefore keeps each decision within a tenth of the margin. The screens nevertheless keep the reference setting, because the candidate has run on 32 samples only and its saving, about 2.5 s a ``slice_screen`` run and 15 s a ``core_flips`` run, is small beside the cost of a stopped run in CI.
 
-The candidate was then run on every screening run of the sign-off configuration at tt and ff_hot and on 16 ``core_flips`` samples at ss_cold, through ``signoff sim`` with two runs at a time, and compared with the reference runs of the last sign-off run. ``core_flips`` gave the bits and masks of the reference in both screens of all 80 runs. ``slice_screen`` stopped samples 86 and 244 with ``Timestep too small`` at 0.616 us and 1.543 us, inside a decision, and sample 103 came out masked where the reference keeps it. It also showed no saving in CPU time (2,770 against 2,567 s over the 254 ``slice_screen`` runs that completed, and 4,589 against 4,262 s over the 32 ``core_flips`` runs at tt, with the machine loaded differently in the two runs), so it was rejected, and the screens keep the reference setting.
+The candidate was then run on the schematic on every screening run of the sign-off configuration at tt and ff_hot and on 16 ``core_flips`` samples at ss_cold, through ``signoff sim`` with two runs at a time, and compared with the reference runs of the last sign-off run. ``core_flips`` gave the bits and masks of the reference in both screens of all 80 runs. ``slice_screen`` stopped samples 86 and 244 with ``Timestep too small`` at 0.616 us and 1.543 us, inside a decision, and sample 103 came out masked where the reference keeps it. It also showed no saving in CPU time (2,770 against 2,567 s over the 254 ``slice_screen`` runs that completed, and 4,589 against 4,262 s over the 32 ``core_flips`` runs at tt, with the machine loaded differently in the two runs), so it was rejected, and the screens keep the reference setting.
 
 Time step too small in the in-place bench at ff, -40 C and 1.32 V
 -----------------------------------------------------------------
@@ -366,6 +366,6 @@ At the crossing of ff, -40 C and 1.32 V the bias block draws 4.009 uA at code 3 
 Whole-circuit fault decks
 -------------------------
 
-The abort deck (``top_abort``) first ran with the step control of ``top``. Sample 2 stopped with ``Timestep too small`` at 14.09 us, before EN fell, although ``top`` runs the same draw through that time: the deck's later EN edges and its longer end time change the step sequence from the start. The fault decks therefore take the setting that completed every whole-circuit run tried (chgtol 0.1 fC with ``xtrtol`` 7), and they run outside CI through ``make top-faults``.
+The abort deck (``top_abort``) first ran with the step control of ``top`` (``signoff sim benches/top_faults.toml top_abort --corner tt --samples 2``, schematic). Sample 2 stopped with ``Timestep too small`` at 14.09 us, before EN fell, although ``top`` runs the same draw through that time: the deck's later EN edges and its longer end time change the step sequence from the start. The fault decks therefore take the setting that completed every whole-circuit run tried (chgtol 0.1 fC with ``xtrtol`` 7), and they run outside CI through ``make top-faults``.
 
-With IREF open (``top_iref_absent``) every bit was masked in both samples, but the macro drew 81 to 82 uW from VDDA while BIAS_EN was high, about eight times its power with the reference present. The cause was not examined, and no row limits the supply current with IREF open.
+With IREF open (``top_iref_absent``, ``make top-faults``, schematic, as the start-up fault notes record) every bit was masked in both samples, but the macro drew 81 to 82 uW from VDDA while BIAS_EN was high, about eight times its power with the reference present. The cause was not examined, and no row limits the supply current with IREF open.
