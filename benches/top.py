@@ -1,4 +1,4 @@
-"""Write top.sp, the whole-macro deck, whose buffer rows and bridge vectors are regular, with its split-supply and fault copies."""
+"""Write top.sp, the whole-macro deck, whose buffer rows and bridge vectors are regular, with its fault copies."""
 
 from pathlib import Path
 
@@ -69,6 +69,10 @@ def deck():
         ".csparam analog_supply={vdd}",
         ".csparam logic_threshold={vddd/2}",
         "",
+        "* Any XSPICE device lowers the truncation error factor to 1, and xtrtol puts it back to 7. The charge tolerance",
+        "* of 0.1 fC lets the step be cut ahead of each latch regeneration, where longer steps ended in a NaN iterate.",
+        ".option chgtol=1e-16 xtrtol=7",
+        "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -93,33 +97,10 @@ def deck():
     return "\n".join(lines) + "\n"
 
 
-# VDDD at the other end of its range from VDDA, each copy run at the corner whose VDDA it crosses
-SPLIT = {
-    "top_vdda_high": ("VDDA 1.32 V and VDDD 1.08 V, run at ff_hot", "1.08"),
-    "top_vddd_high": ("VDDA 1.08 V and VDDD 1.32 V, run at ss_cold", "1.32"),
-}
-
-
-def split_deck(name):
-    """The top deck with VDDD held at a fixed level, which the readout takes from the saved v(vddd)."""
-    about, volts = SPLIT[name]
-    text = deck().replace("{vddd}", "{controller_supply}").replace("{vddd/2}", "{controller_supply/2}")
-    text = text.replace("save vdda#branch ", "save vdda#branch vddd ")
-    text = text.replace("linearize ", "linearize vddd ").replace("wrdata top.txt ", "wrdata top.txt v(vddd) ")
-    text = text.replace("* supplies ramp from 0 V", f".param controller_supply={volts}\n\n* supplies ramp from 0 V", 1)
-    return f"* {name}: the top deck with {about}\n" + text.split("\n", 1)[1]
-
-
-# The fault decks take the step control that completed every whole-circuit run tried. It costs about a third more
-# than the first cut's, but a fault deck's own step sequence must not end in a stop.
-FAULT_STEP_CONTROL = ".option chgtol=1e-16 xtrtol=7\n\n.control\n"
-
-
 def iref_absent_deck():
     """The top deck with nothing on the IREF pin."""
     text = deck().replace("* reference from a source with a real output impedance\niiref vdda iref dc 2u\nrirefout vdda iref 10meg\n",
                           "* IREF left open\n", 1)
-    text = text.replace(".control\n", FAULT_STEP_CONTROL, 1)
     return "* top_iref_absent: the top deck with no reference current\n" + text.split("\n", 1)[1]
 
 
@@ -137,7 +118,6 @@ def abort_deck():
     text = deck().replace("ven en 0 pwl(0 0 5.2u 0 5.202u {vddd})", raised, 1)
     text = text.replace("* reset, enable and trim 3 from the system", "* reset and trim 3 from the system, enable dropped mid-screen and raised again", 1)
     text = text.replace("tran 20n 70u 0 5n", "tran 20n 95u 0 5n", 1)
-    text = text.replace(".control\n", FAULT_STEP_CONTROL, 1)
     text = text.replace("+ vdda 0 vddd 0 mooring_id_analog", "+ vdda_macro 0 vddd 0 mooring_id_analog\n\n* the macro's own supply current, without the reference\nvmacro vdda vdda_macro 0", 1)
     text = text.replace("save vdda#branch ", "save vdda#branch vmacro#branch " + " ".join(CLOCKS) + " ", 1)
     text = text.replace("linearize ", "linearize vmacro#branch " + " ".join(CLOCKS) + " ", 1)
@@ -147,7 +127,5 @@ def abort_deck():
 
 if __name__ == "__main__":
     Path(__file__).with_name("top.sp").write_text(deck())
-    for name in SPLIT:
-        Path(__file__).with_name(f"{name}.sp").write_text(split_deck(name))
     Path(__file__).with_name("top_iref_absent.sp").write_text(iref_absent_deck())
     Path(__file__).with_name("top_abort.sp").write_text(abort_deck())

@@ -83,6 +83,8 @@ aoutputs [d_decide d_mp d_mn d_bias_en d_trimq2 d_trimq1 d_trimq0 d_id15 d_id14 
 .csparam analog_supply={vdd}
 .csparam logic_threshold={vddd/2}
 
+* Any XSPICE device lowers the truncation error factor to 1, and xtrtol puts it back to 7. The charge tolerance
+* of 0.1 fC lets the step be cut ahead of each latch regeneration, where longer steps ended in a NaN iterate.
 .option chgtol=1e-16 xtrtol=7
 
 .control

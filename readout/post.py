@@ -52,9 +52,7 @@ def top(waves=None, since=0.0):
     if waves is None:
         waves = waveform.read(folder() / "top.txt")
 
-    # The split-supply decks hold VDDD away from the corner's level and save it.
-    supply_volts = float(waves["v(vddd)"][-1]) if "v(vddd)" in waves else float(os.environ["SIGNOFF_VDDD"])
-    readout = identity.read(waves, supply_volts, PERIOD, since)
+    readout = identity.read(waves, float(os.environ["SIGNOFF_VDDD"]), PERIOD, since)
     if readout is None:
         print("id_valid never rose")
         return

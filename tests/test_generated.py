@@ -15,23 +15,6 @@ def test_top_deck_is_what_its_script_writes():
     assert (BENCHES / "top.sp").read_text() == generator("top").deck()
 
 
-def test_split_supply_decks_are_what_the_script_writes():
-    top = generator("top")
-    for name in top.SPLIT:
-        assert (BENCHES / f"{name}.sp").read_text() == top.split_deck(name)
-
-
-def test_split_supply_decks_differ_from_top_only_in_the_controller_supply():
-    top = generator("top")
-    plain = top.deck()
-    for name in top.SPLIT:
-        split = top.split_deck(name)
-        assert "{vddd" not in split
-        lines = split.replace("{controller_supply", "{vddd").replace("v(vddd) ", "").replace(" vddd clk", " clk").splitlines()
-        held = next(index for index, line in enumerate(lines) if line.startswith(".param controller_supply="))
-        assert lines[1:held] + lines[held + 2:] == plain.splitlines()[1:]
-
-
 def test_fault_decks_are_what_the_script_writes():
     top = generator("top")
     assert (BENCHES / "top_iref_absent.sp").read_text() == top.iref_absent_deck()
