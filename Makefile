@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl generated test unit controller signoff crossings top-faults clean
+.PHONY: all rtl generated test unit controller signoff crossings equal-supplies top-faults clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
@@ -46,7 +46,7 @@ signoff: rtl
 
 # The table is written even when a row misses, and the target then fails.
 CROSSING_BENCHES := slice_decide latch_offset delay_taps bias_op margin_in_place
-CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,ff_hot_passives_wcs,ss_cold_passives_bcs
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_hot_low,ff_cold_high,ff_hot_passives_wcs,ss_cold_passives_bcs,ss_cold_equal,ff_hot_equal
 CROSSING_COMMAND := $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 2 --out build/crossings
 
 crossings:
@@ -55,18 +55,28 @@ crossings:
 	$(PYTHON) benches/crossings.py build/crossings.log build/crossings/spec/values.csv "$(CROSSING_COMMAND)" > doc/crossings.md; \
 	exit $$status
 
-# An abort and restart of the whole circuit beside the undisturbed screen of the same draws, and a screen with
-# IREF open, outside CI. The table is written even when a run fails, and the target then fails.
-ABORT_COMMAND := $(SIGNOFF) sim benches/top_faults.toml top top_abort --corner tt --samples 2 -j 4 --out build/top_faults
-IREF_ABSENT_COMMAND := $(SIGNOFF) sim benches/top_faults.toml top_iref_absent --corner tt --samples 2 -j 2 --out build/top_faults_iref
+# The whole circuit at the equal-supply ends that the corners leave out, outside CI, with the draws of the top rows.
+# The table is written even when a run fails, and the target then fails.
+EQUAL_LOW_COMMAND := $(SIGNOFF) sim signoff/mooring_id.toml top --corner ss_cold --at vddd=1.08 --samples 2 -j 2 --out build/equal_supplies_low
+EQUAL_HIGH_COMMAND := $(SIGNOFF) sim signoff/mooring_id.toml top --corner ff_hot --at vddd=1.32 --samples 2 -j 2 --out build/equal_supplies_high
+
+equal-supplies: rtl
+	mkdir -p build
+	status=0; \
+	$(EQUAL_LOW_COMMAND) > build/equal_supplies_low.log 2>&1 & low=$$!; \
+	$(EQUAL_HIGH_COMMAND) > build/equal_supplies_high.log 2>&1 || status=1; \
+	wait $$low || status=1; \
+	$(PYTHON) benches/equal_supplies.py build/equal_supplies_low build/equal_supplies_high "$(EQUAL_LOW_COMMAND)" "$(EQUAL_HIGH_COMMAND)" > doc/equal_supplies.md || status=1; \
+	exit $$status
+
+# An abort and restart of the whole circuit beside the undisturbed screen of the same draws, outside CI. The table is
+# written even when a run fails, and the target then fails.
+RESTART_COMMAND := $(SIGNOFF) sim benches/top_faults.toml top top_restart --corner tt --samples 2 -j 4 --out build/top_faults
 
 top-faults: rtl
 	mkdir -p build
-	status=0; \
-	$(ABORT_COMMAND) > build/top_faults.log 2>&1 & abort=$$!; \
-	$(IREF_ABSENT_COMMAND) > build/top_faults_iref.log 2>&1 || status=1; \
-	wait $$abort || status=1; \
-	$(PYTHON) benches/top_faults.py build/top_faults build/top_faults_iref "$(ABORT_COMMAND)" "$(IREF_ABSENT_COMMAND)" > doc/top_faults.md || status=1; \
+	status=0; $(RESTART_COMMAND) > build/top_faults.log 2>&1 || status=1; \
+	$(PYTHON) benches/top_faults.py build/top_faults "$(RESTART_COMMAND)" > doc/top_faults.md || status=1; \
 	exit $$status
 
 clean:

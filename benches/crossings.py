@@ -8,7 +8,8 @@ import tomllib
 ROW = re.compile(r"^row (\S+), (.+?): .* \((.+)\) at ")
 UNMEASURED = re.compile(r"^row (\S+), not measured: ")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ff_cold_high", "ff_hot_passives_wcs", "ss_cold_passives_bcs"]
+CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ff_cold_high", "ff_hot_passives_wcs", "ss_cold_passives_bcs",
+             "ss_cold_equal", "ff_hot_equal"]
 
 
 def missed(value, limit):

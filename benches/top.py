@@ -97,35 +97,67 @@ def deck():
     return "\n".join(lines) + "\n"
 
 
+CLOCKS = [f"xanalog.ck{i}" for i in BITS]
+
+
+def with_clocks(text):
+    """The deck with the sixteen slice clocks saved and written beside the pins."""
+    text = text.replace("save vdda#branch ", "save vdda#branch " + " ".join(CLOCKS) + " ", 1)
+    text = text.replace("linearize ", "linearize " + " ".join(CLOCKS) + " ", 1)
+    return text.replace("wrdata top.txt ", "wrdata top.txt " + " ".join(f"v({name})" for name in CLOCKS) + " ", 1)
+
+
 def iref_absent_deck():
     """The top deck with nothing on the IREF pin."""
     text = deck().replace("* reference from a source with a real output impedance\niiref vdda iref dc 2u\nrirefout vdda iref 10meg\n",
                           "* IREF left open\n", 1)
-    return "* top_iref_absent: the top deck with no reference current\n" + text.split("\n", 1)[1]
+    return "* top_iref_absent: the top deck with no reference current\n" + with_clocks(text).split("\n", 1)[1]
 
 
-# EN falls 0.2 us into the high phase of plus decision 4 and rises again once the bias has been off for two cycles.
-ABORT = (23.7e-6, 29.7e-6)
-CLOCKS = [f"xanalog.ck{i}" for i in BITS]
+def enable_source(*edges):
+    """EN raised at the trigger, then dropped and raised at the given times."""
+    level = "{vddd}"
+    points = ["0 0 5.2u 0 5.202u {vddd}"]
+    for edge in edges:
+        after = "0" if level == "{vddd}" else "{vddd}"
+        points.append(f"{edge * 1e6:g}u {level} {(edge + 2e-9) * 1e6:g}u {after}")
+        level = after
+    return "ven en 0 pwl(" + " ".join(points) + ")"
+
+
+def interrupted_deck(title, about, stop, edges):
+    """The top deck with EN dropped in the plus phase, saving the slice clocks and the macro's own supply current."""
+    text = deck().replace("ven en 0 pwl(0 0 5.2u 0 5.202u {vddd})", enable_source(*edges), 1)
+    text = text.replace("* reset, enable and trim 3 from the system", f"* reset and trim 3 from the system, {about}", 1)
+    text = text.replace("tran 20n 70u 0 5n", f"tran 20n {stop * 1e6:g}u 0 5n", 1)
+    text = text.replace("+ vdda 0 vddd 0 mooring_id_analog", "+ vdda_macro 0 vddd 0 mooring_id_analog\n\n* the macro's own supply current, without the reference\nvmacro vdda vdda_macro 0", 1)
+    text = with_clocks(text)
+    text = text.replace("save vdda#branch ", "save vdda#branch vmacro#branch ", 1)
+    text = text.replace("linearize ", "linearize vmacro#branch ", 1)
+    text = text.replace("wrdata top.txt ", "wrdata top.txt i(vmacro) ", 1)
+    return f"* {title}\n" + text.split("\n", 1)[1]
+
+
+# EN falls 0.2 us into the high phase of the first plus decision. The short deck ends once the bias has been off for
+# four cycles, and the restart deck raises EN again after two and runs to the end of the second screen.
+ABORT = 20.7e-6
+ABORT_STOP = 28e-6
+RESTART = (20.7e-6, 26.7e-6)
+RESTART_STOP = 92e-6
 
 
 def abort_deck():
-    """The top deck with EN dropped in the middle of the plus phase and raised again, run to the end of the restart."""
-    drop, restart = ABORT
-    edge = 2e-9
-    raised = (f"ven en 0 pwl(0 0 5.2u 0 5.202u {{vddd}} {drop * 1e6:g}u {{vddd}} {(drop + edge) * 1e6:g}u 0 "
-              f"{restart * 1e6:g}u 0 {(restart + edge) * 1e6:g}u {{vddd}})")
-    text = deck().replace("ven en 0 pwl(0 0 5.2u 0 5.202u {vddd})", raised, 1)
-    text = text.replace("* reset, enable and trim 3 from the system", "* reset and trim 3 from the system, enable dropped mid-screen and raised again", 1)
-    text = text.replace("tran 20n 70u 0 5n", "tran 20n 95u 0 5n", 1)
-    text = text.replace("+ vdda 0 vddd 0 mooring_id_analog", "+ vdda_macro 0 vddd 0 mooring_id_analog\n\n* the macro's own supply current, without the reference\nvmacro vdda vdda_macro 0", 1)
-    text = text.replace("save vdda#branch ", "save vdda#branch vmacro#branch " + " ".join(CLOCKS) + " ", 1)
-    text = text.replace("linearize ", "linearize vmacro#branch " + " ".join(CLOCKS) + " ", 1)
-    text = text.replace("wrdata top.txt ", "wrdata top.txt i(vmacro) " + " ".join(f"v({name})" for name in CLOCKS) + " ", 1)
-    return "* top_abort: the top deck with EN dropped during the plus phase and raised again\n" + text.split("\n", 1)[1]
+    return interrupted_deck("top_abort: the top deck with EN dropped during the plus phase", "enable dropped mid-screen",
+                            ABORT_STOP, [ABORT])
+
+
+def restart_deck():
+    return interrupted_deck("top_restart: the top deck with EN dropped during the plus phase and raised again",
+                            "enable dropped mid-screen and raised again", RESTART_STOP, RESTART)
 
 
 if __name__ == "__main__":
     Path(__file__).with_name("top.sp").write_text(deck())
     Path(__file__).with_name("top_iref_absent.sp").write_text(iref_absent_deck())
     Path(__file__).with_name("top_abort.sp").write_text(abort_deck())
+    Path(__file__).with_name("top_restart.sp").write_text(restart_deck())

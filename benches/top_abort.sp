@@ -1,4 +1,4 @@
-* top_abort: the top deck with EN dropped during the plus phase and raised again
+* top_abort: the top deck with EN dropped during the plus phase
 * written by benches/top.py
 .include ../circuits/mooring_id_analog.spice
 
@@ -10,9 +10,9 @@ vddd vddd 0 pwl(0 0 2u {vddd})
 iiref vdda iref dc 2u
 rirefout vdda iref 10meg
 
-* reset and trim 3 from the system, enable dropped mid-screen and raised again
+* reset and trim 3 from the system, enable dropped mid-screen
 vrst rst_n 0 pwl(0 0 4u 0 4.002u {vddd})
-ven en 0 pwl(0 0 5.2u 0 5.202u {vddd} 23.7u {vddd} 23.702u 0 29.7u 0 29.702u {vddd})
+ven en 0 pwl(0 0 5.2u 0 5.202u {vddd} 20.7u {vddd} 20.702u 0)
 vtrimhigh trim_high 0 {vddd}
 vtrimlow trim_low 0 0
 
@@ -97,7 +97,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vdda#branch vmacro#branch xanalog.ck0 xanalog.ck1 xanalog.ck2 xanalog.ck3 xanalog.ck4 xanalog.ck5 xanalog.ck6 xanalog.ck7 xanalog.ck8 xanalog.ck9 xanalog.ck10 xanalog.ck11 xanalog.ck12 xanalog.ck13 xanalog.ck14 xanalog.ck15 clk rst_n en decide bias_en sdo id_valid id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11 id12 id13 id14 id15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-tran 20n 95u 0 5n
+tran 20n 28u 0 5n
 shell sh $ROOT/benches/cpu_time.sh
 
 * analog power while the bias is on, reference included

@@ -42,7 +42,7 @@ def abort_rows(runs):
     failed = False
     for sample in SAMPLES:
         undisturbed = figures(runs, "top", sample)
-        restart = figures(runs, "top_abort", sample)
+        restart = figures(runs, "top_restart", sample)
         pair = [(found.get("id_code"), found.get("mask_code")) for found in (undisturbed, restart)]
         equal = all(None not in codes for codes in pair) and pair[0] == pair[1]
         high = restart.get("clocks_high_after_abort", "missing")
@@ -51,20 +51,7 @@ def abort_rows(runs):
         rows.append(f"| {sample} | {code(pair[0][0])}, {code(pair[0][1])} | {code(pair[1][0])}, {code(pair[1][1])} "
                     f"| {'yes' if equal else 'no'} | {high} | {idle + ' nA' if idle else 'missing'} "
                     f"| {valid + ' cycles' if valid else 'missing'} |")
-        failed |= not equal or missed("top_abort", restart)
-    return rows, failed
-
-
-def iref_rows(runs):
-    rows = []
-    failed = False
-    for sample in SAMPLES:
-        found = figures(runs, "top_iref_absent", sample)
-        mask = found.get("mask_code")
-        unmasked = found.get("unmasked_bits", "missing")
-        power = figures(runs, "top_iref_absent", sample, "run.log").get("power_uw")
-        rows.append(f"| {sample} | {code(mask)} | {unmasked} | {power + ' uW' if power else 'missing'} |")
-        failed |= missed("top_iref_absent", found)
+        failed |= not equal or missed("top_restart", restart)
     return rows, failed
 
 
@@ -79,48 +66,35 @@ def cpu_text(runs, bench):
     return f"`{bench}` " + " and ".join(f"{float(value):,.0f}" if value else "missing" for value in seconds)
 
 
-def main(abort_runs, iref_runs, abort_command, iref_command):
-    aborts, abort_failed = abort_rows(abort_runs)
-    irefs, iref_failed = iref_rows(iref_runs)
-    cpu = ", ".join([cpu_text(abort_runs, "top"), cpu_text(abort_runs, "top_abort"), cpu_text(iref_runs, "top_iref_absent")])
+def main(runs, command):
+    aborts, failed = abort_rows(runs)
     lines = [
-        "# Start-up faults",
+        "# Abort and restart",
         "",
-        "This file is written by `make top-faults` through benches/top_faults.py, from the runs of the two commands",
-        "below. Every run simulates the whole circuit on transistors (schematic) at tt, and the two samples draw the",
-        "same mismatch as the two samples of the `top` rows.",
+        "This file is written by `make top-faults` through benches/top_faults.py, from the runs of the command below.",
+        "Every run simulates the whole circuit on transistors (schematic) at tt, and the two samples draw the same",
+        "mismatch as the two samples of the `top` rows.",
         "",
-        f"Run on {datetime.date.today().isoformat()} with `{abort_command}` and `{iref_command}`.",
+        f"Run on {datetime.date.today().isoformat()} with `{command}`.",
         "",
-        "## Abort and restart",
-        "",
-        "`top_abort` drops EN 0.2 us into the high phase of the fourth plus decision and raises it again once the bias",
-        "has been off for two cycles. The slice clocks are judged from one clock period after the last DECIDE pulse",
-        "until EN rises again. The idle current is the macro's own VDDA current, without the reference, averaged from",
-        f"one period after BIAS_EN falls until EN rises, and is held to {row_limit('abort_idle_current'):g} nA. It includes the current of the",
-        "10 GOhm shunt that the configuration places on every node, about 0.12 nA for each node held at 1.2 V. The",
-        f"restart must be valid within {row_limit('abort_restart_valid'):g} cycles of its own trigger and give the ID and MASK of",
-        "the undisturbed screen (`top`). The limits are the rows of benches/top_faults.toml, and the ID and MASK are",
-        "compared here.",
+        "`top_restart` drops EN 0.2 us into the high phase of the first plus decision and raises it again once the",
+        "bias has been off for two cycles. The slice clocks are judged from one clock period after the last DECIDE",
+        "pulse until EN rises again. The idle current is the macro's own VDDA current, without the reference, averaged",
+        f"from one period after BIAS_EN falls until EN rises, and is held to {row_limit('restart_idle_current'):g} nA. It includes the current of",
+        "the 10 GOhm shunt that the configuration places on every node, about 0.12 nA for each node held at 1.2 V.",
+        f"The restart must be valid within {row_limit('restart_valid'):g} cycles of its own trigger and give the ID and MASK",
+        "of the undisturbed screen (`top`). The limits are the rows of benches/top_faults.toml, and the ID and MASK",
+        "are compared here.",
         "",
         "| Sample | Undisturbed ID, MASK | Restart ID, MASK | Equal | Slice clocks high after the abort | Idle current after the abort | Restart valid after |",
         "|---|---|---|---|---|---|---|",
         *aborts,
         "",
-        "## IREF open",
-        "",
-        "`top_iref_absent` runs the screen with nothing on the IREF pin. Every bit must be masked. The analog power",
-        "is averaged over the screen, as for the `screen_power` row, and is given for the integrator, with no limit.",
-        "",
-        "| Sample | MASK | Unmasked bits | Analog power during the screen |",
-        "|---|---|---|---|",
-        *irefs,
-        "",
-        f"ngspice CPU seconds of the two samples: {cpu}.",
+        f"ngspice CPU seconds of the two samples: {cpu_text(runs, 'top')}, {cpu_text(runs, 'top_restart')}.",
         "",
     ]
     print("\n".join(lines))
-    return 1 if abort_failed or iref_failed else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

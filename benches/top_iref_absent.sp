@@ -91,7 +91,7 @@ aoutputs [d_decide d_mp d_mn d_bias_en d_trimq2 d_trimq1 d_trimq0 d_id15 d_id14 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdda#branch clk rst_n en decide bias_en sdo id_valid id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11 id12 id13 id14 id15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+save vdda#branch xanalog.ck0 xanalog.ck1 xanalog.ck2 xanalog.ck3 xanalog.ck4 xanalog.ck5 xanalog.ck6 xanalog.ck7 xanalog.ck8 xanalog.ck9 xanalog.ck10 xanalog.ck11 xanalog.ck12 xanalog.ck13 xanalog.ck14 xanalog.ck15 clk rst_n en decide bias_en sdo id_valid id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11 id12 id13 id14 id15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 tran 20n 70u 0 5n
 shell sh $ROOT/benches/cpu_time.sh
 
@@ -102,8 +102,8 @@ meas tran supply_current avg i(vdda) from=$&bias_on to=$&bias_off
 let power_uw = -supply_current * analog_supply * 1e6
 echo "power_uw = $&power_uw"
 
-linearize clk rst_n en decide bias_en sdo id_valid id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11 id12 id13 id14 id15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-wrdata top.txt v(clk) v(rst_n) v(en) v(decide) v(bias_en) v(sdo) v(id_valid) v(id0) v(id1) v(id2) v(id3) v(id4) v(id5) v(id6) v(id7) v(id8) v(id9) v(id10) v(id11) v(id12) v(id13) v(id14) v(id15) v(mask0) v(mask1) v(mask2) v(mask3) v(mask4) v(mask5) v(mask6) v(mask7) v(mask8) v(mask9) v(mask10) v(mask11) v(mask12) v(mask13) v(mask14) v(mask15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+linearize xanalog.ck0 xanalog.ck1 xanalog.ck2 xanalog.ck3 xanalog.ck4 xanalog.ck5 xanalog.ck6 xanalog.ck7 xanalog.ck8 xanalog.ck9 xanalog.ck10 xanalog.ck11 xanalog.ck12 xanalog.ck13 xanalog.ck14 xanalog.ck15 clk rst_n en decide bias_en sdo id_valid id0 id1 id2 id3 id4 id5 id6 id7 id8 id9 id10 id11 id12 id13 id14 id15 mask0 mask1 mask2 mask3 mask4 mask5 mask6 mask7 mask8 mask9 mask10 mask11 mask12 mask13 mask14 mask15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
+wrdata top.txt v(xanalog.ck0) v(xanalog.ck1) v(xanalog.ck2) v(xanalog.ck3) v(xanalog.ck4) v(xanalog.ck5) v(xanalog.ck6) v(xanalog.ck7) v(xanalog.ck8) v(xanalog.ck9) v(xanalog.ck10) v(xanalog.ck11) v(xanalog.ck12) v(xanalog.ck13) v(xanalog.ck14) v(xanalog.ck15) v(clk) v(rst_n) v(en) v(decide) v(bias_en) v(sdo) v(id_valid) v(id0) v(id1) v(id2) v(id3) v(id4) v(id5) v(id6) v(id7) v(id8) v(id9) v(id10) v(id11) v(id12) v(id13) v(id14) v(id15) v(mask0) v(mask1) v(mask2) v(mask3) v(mask4) v(mask5) v(mask6) v(mask7) v(mask8) v(mask9) v(mask10) v(mask11) v(mask12) v(mask13) v(mask14) v(mask15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 quit
 .endc
 .end

@@ -65,40 +65,57 @@ def top(waves=None, since=0.0):
         print(f"valid_cycles = {readout.cycles}")
 
 
+def clocks_high(waves, interval):
+    """Slice clocks that rise above 30 % of VDDA anywhere in the interval."""
+    clocks = [name for name in waves if name.startswith("v(xanalog.ck")]
+    if len(clocks) != 16 or not interval.any():
+        raise waveform.WaveformError("the waveform lacks the sixteen slice clocks or the interval to judge them in")
+    return sum(waves[name][interval].max() > 0.3 * supply() for name in clocks)
+
+
 def abort():
-    """Clock lines and supply current between an abort and the restart, then the restart's own screen."""
+    """Clock lines and supply current after an abort, then the restart's own screen where EN rises again."""
     waves = waveform.read(folder() / "top.txt")
     logic = float(os.environ["SIGNOFF_VDDD"])
-    enables = waveform.crossings(waves, "v(en)", logic / 2, rising=True)
-    if not enables:
-        raise waveform.WaveformError("EN never rises")
-    restart = enables[-1]
-    decide_falls = [time for time in waveform.crossings(waves, "v(decide)", logic / 2, rising=False) if time < restart]
-    bias_falls = [time for time in waveform.crossings(waves, "v(bias_en)", logic / 2, rising=False) if time < restart]
-    if not decide_falls or not bias_falls:
-        raise waveform.WaveformError("the screen was not running when EN fell")
-
-    # every slice clock low from one cycle after the last decide pulse until the restart
     times = waves["time"]
-    stopped = (times >= decide_falls[-1] + PERIOD) & (times <= restart)
-    clocks = [name for name in waves if name.startswith("v(xanalog.ck")]
-    if len(clocks) != 16 or not stopped.any():
-        raise waveform.WaveformError("the waveform lacks the sixteen slice clocks or the stopped interval")
-    high = [name for name in clocks if waves[name][stopped].max() > 0.3 * supply()]
-    print(f"clocks_high_after_abort = {len(high)}")
+    drops = waveform.crossings(waves, "v(en)", logic / 2, rising=False)
+    if not drops:
+        raise waveform.WaveformError("EN never falls")
+    restarts = [time for time in waveform.crossings(waves, "v(en)", logic / 2, rising=True) if time > drops[0]]
+    end = restarts[0] if restarts else times[-1]
+    decide_falls = [time for time in waveform.crossings(waves, "v(decide)", logic / 2, rising=False) if time < end]
+    bias_falls = [time for time in waveform.crossings(waves, "v(bias_en)", logic / 2, rising=False) if drops[0] < time < end]
+    if not decide_falls or not bias_falls:
+        raise waveform.WaveformError("the screen was not running when EN fell, or the bias stayed on")
+
+    # every slice clock low from one cycle after the last decide pulse
+    stopped = (times >= decide_falls[-1] + PERIOD) & (times <= end)
+    print(f"clocks_high_after_abort = {clocks_high(waves, stopped)}")
 
     # idle supply current once the bias has been off for a cycle
-    idle = (times >= bias_falls[-1] + PERIOD) & (times <= restart)
+    idle = (times >= bias_falls[-1] + PERIOD) & (times <= end)
     current = waves.get("i(vmacro)", waves.get("vmacro#branch"))
     if current is None or not idle.any():
         raise waveform.WaveformError("the waveform lacks the macro's supply current in the idle interval")
     print(f"idle_current_na = {numpy.mean(current[idle]) * 1e9:.3f}")
 
-    top(waves, restart)
+    if restarts:
+        top(waves, end)
+
+
+def iref_absent():
+    """Slice clocks from the moment the controller enables the bias, then the screen's ID and MASK."""
+    waves = waveform.read(folder() / "top.txt")
+    logic = float(os.environ["SIGNOFF_VDDD"])
+    enabled = waveform.crossings(waves, "v(bias_en)", logic / 2, rising=True)
+    if not enabled:
+        raise waveform.WaveformError("BIAS_EN never rises")
+    print(f"clocks_high = {clocks_high(waves, waves['time'] >= enabled[0])}")
+    top(waves)
 
 
 def main(argv):
-    benches = {"slice_screen": slice_screen, "core_flips": core_flips, "top": top, "abort": abort}
+    benches = {"slice_screen": slice_screen, "core_flips": core_flips, "top": top, "abort": abort, "iref_absent": iref_absent}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: python3 -m readout.post {{{','.join(benches)}}}")
     try:

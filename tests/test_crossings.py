@@ -2,7 +2,7 @@ import pytest
 
 from .test_generated import generator
 
-CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_hot_low", "ff_cold_high", "ff_hot_passives_wcs", "ss_cold_passives_bcs"]
+CROSSINGS = generator("crossings").CROSSINGS
 
 
 def write_runs(folder, stopped):
@@ -32,7 +32,7 @@ def test_unmeasured_row_shows_its_nominal_runs_and_the_stopped_crossing(tmp_path
     generator("crossings").main(log, values, "signoff sim")
     line = table_line(capsys.readouterr().out, "in_place_margin_first")
     cells = [cell.strip() for cell in line.strip("|").split("|")][2:]
-    assert cells == ["0.98", "0.98", "0.98", "stopped", "0.98", "0.98"]
+    assert cells == ["stopped" if crossing == "ff_cold_high" else "0.98" for crossing in CROSSINGS]
 
 
 def test_unmeasured_row_keeps_the_specified_limit(tmp_path, capsys):

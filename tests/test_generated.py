@@ -19,12 +19,13 @@ def test_fault_decks_are_what_the_script_writes():
     top = generator("top")
     assert (BENCHES / "top_iref_absent.sp").read_text() == top.iref_absent_deck()
     assert (BENCHES / "top_abort.sp").read_text() == top.abort_deck()
+    assert (BENCHES / "top_restart.sp").read_text() == top.restart_deck()
 
 
 def test_fault_decks_keep_every_device_of_top():
     top = generator("top")
     devices = [line for line in top.deck().splitlines() if line[:1].lower() in ("x", "a")]
-    for deck in (top.iref_absent_deck(), top.abort_deck()):
+    for deck in (top.iref_absent_deck(), top.abort_deck(), top.restart_deck()):
         assert [line for line in deck.splitlines() if line[:1].lower() in ("x", "a")] == devices
 
 

@@ -206,3 +206,56 @@ def test_abort_with_en_never_high_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDDD", str(synthetic.SUPPLY))
     with pytest.raises(waveform.WaveformError):
         post.abort()
+
+
+def test_abort_without_restart_reads_the_stop_alone(tmp_path, monkeypatch, capsys):
+    from readout import post
+    waves = synthetic.abort_screen(IDENTITY, MASK, IDENTITY, stuck_clock=3)
+    kept = waves["time"] < 28e-6
+    synthetic.write(tmp_path / "top.txt", {name: values[kept] for name, values in waves.items()})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(synthetic.SUPPLY))
+    post.abort()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert figures["clocks_high_after_abort"] == "1"
+    assert float(figures["idle_current_na"]) == pytest.approx(2.0, rel=1e-3)
+    assert "valid_cycles" not in figures
+
+
+# screen with IREF open
+
+def iref_open(tmp_path, monkeypatch, capsys, waves):
+    from readout import post
+    synthetic.write(tmp_path / "top.txt", waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.SUPPLY))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(synthetic.SUPPLY))
+    post.iref_absent()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def held_clocks(stuck=None, since=20e-6):
+    waves = synthetic.top_screen(IDENTITY, [1] * 16, IDENTITY)
+    for i in range(16):
+        level = (waves["time"] > since) * synthetic.SUPPLY if i == stuck else waves["time"] * 0
+        waves[f"v(xanalog.ck{i})"] = level
+    return waves
+
+
+def test_iref_open_with_clocks_low_reads_a_full_mask(tmp_path, monkeypatch, capsys):
+    figures = iref_open(tmp_path, monkeypatch, capsys, held_clocks())
+    assert figures["clocks_high"] == "0"
+    assert figures["mask_code"] == "65535"
+    assert figures["unmasked_bits"] == "0"
+
+
+def test_iref_open_counts_a_clock_stuck_high(tmp_path, monkeypatch, capsys):
+    assert iref_open(tmp_path, monkeypatch, capsys, held_clocks(stuck=7))["clocks_high"] == "1"
+
+
+def test_iref_open_without_bias_enable_fails(tmp_path, monkeypatch, capsys):
+    waves = held_clocks()
+    waves["v(bias_en)"] = waves["v(bias_en)"] * 0
+    with pytest.raises(waveform.WaveformError):
+        iref_open(tmp_path, monkeypatch, capsys, waves)
