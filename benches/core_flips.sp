@@ -1,10 +1,14 @@
 * core_flips: one four-slice core screened at its corner and at typical, keeping its mismatch draw, with the bias
-* block's outputs held at its operating point at each
+* block's outputs held at its operating point at each, behind its output resistance
 
 .param noise_corner=0 noise_typical=0 noise_step=1u noise_change=0.2u
 
 vdda vdda 0 {vdd}
 .include held_sources.spice
+
+* route of VBC and VBM outside the bias block, the analog top's 10 fF and the 3 fF rails of the three other cores
+xvbcroute vbc 0 cparasitic c=19f
+xvbmroute vbm 0 cparasitic c=19f
 
 * 24 decisions at 1 MHz through kit clock drivers, margin legs changed after the 8th and 16th falling edges
 vck ck_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
@@ -73,6 +77,8 @@ alterparam vdd = 1.2
 alterparam noise_corner = 0
 alterparam held_vbc = $held_vbc_typical
 alterparam held_vbm = $held_vbm_typical
+alterparam held_vbc_resistance = $held_vbc_typical_resistance
+alterparam held_vbm_resistance = $held_vbm_typical_resistance
 reset
 option temp = 27
 noise v(noise_out) vholdp dec 20 40k 16meg

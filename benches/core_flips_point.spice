@@ -8,6 +8,14 @@ let held_vbc = v(vbc)
 let held_vbm = v(vbm)
 echo "held vbc = $&held_vbc"
 echo "held vbm = $&held_vbm"
+
+* small-signal output resistance of the bias block at each held node
+tf v(vbc) iiref
+let held_vbc_resistance = output_impedance_at_v(vbc)
+echo "held vbc_resistance = $&held_vbc_resistance"
+tf v(vbm) iiref
+let held_vbm_resistance = output_impedance_at_v(vbm)
+echo "held vbm_resistance = $&held_vbm_resistance"
 .endc
 
 .include typical_corner.spice
@@ -21,6 +29,12 @@ let held_vbc = v(vbc)
 let held_vbm = v(vbm)
 echo "held vbc_typical = $&held_vbc"
 echo "held vbm_typical = $&held_vbm"
+tf v(vbc) iiref
+let held_vbc_resistance = output_impedance_at_v(vbc)
+echo "held vbc_typical_resistance = $&held_vbc_resistance"
+tf v(vbm) iiref
+let held_vbm_resistance = output_impedance_at_v(vbm)
+echo "held vbm_typical_resistance = $&held_vbm_resistance"
 shell sh $ROOT/benches/cpu_time.sh
 quit
 .endc

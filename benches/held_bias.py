@@ -1,3 +1,5 @@
+import argparse
+import math
 import os
 import re
 import subprocess
@@ -9,6 +11,7 @@ BENCHES = ROOT / "benches"
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.M | re.S | re.I)
 HELD = re.compile(r"^held (\w+) = (\S+)$", re.M)
 CPU = re.compile(r"^ngspice cpu seconds = (\S+)$", re.M)
+NOISE = re.compile(r"^noise_na = (\S+)$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -56,32 +59,96 @@ def run(name, text, folder):
     return log, float(seconds[0])
 
 
-def main(bench):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-
-    log, point_seconds = run("point", operating_point_deck(bench, folder), folder)
-    held = dict(HELD.findall(log))
+def held_values(log):
+    """The held values that an operating point printed, as text, each voltage with a positive resistance beside it."""
+    held = {}
+    for name, text in HELD.findall(log):
+        if name in held:
+            raise SimulationError(f"the operating point printed held {name} twice")
+        value = float(text)
+        if not math.isfinite(value) or (name.endswith("_resistance") and value <= 0):
+            raise SimulationError(f"the operating point printed held {name} = {text}")
+        held[name] = text
     if not held:
         raise SimulationError("the operating point printed no held voltages")
-    for value in held.values():
-        float(value)
+
+    voltages = {name for name in held if not name.endswith("_resistance")}
+    behind = {name.removesuffix("_resistance") for name in held if name.endswith("_resistance")}
+    if voltages != behind:
+        raise SimulationError(f"held values without their pair: {', '.join(sorted(voltages ^ behind))}")
+    return held
+
+
+def held_screen(bench, folder):
+    """The operating point of this draw, then the screen on sources held at it. Returns the screen's log and the CPU
+    seconds of both."""
+    log, point_seconds = run("point", operating_point_deck(bench, folder), folder)
+    held = held_values(log)
 
     # The held values enter the screen as parameters, and as control variables for a later alterparam.
     values = folder / "held_values.spice"
     values.write_text("".join(f".param held_{name} = {value}\n" for name, value in held.items()) + ".control\n"
                       + "".join(f"set held_{name} = {value}\n" for name, value in held.items()) + ".endc\n")
-    _, screen_seconds = run("screen", deck(bench, body(bench), values), folder)
+    log, screen_seconds = run("screen", deck(bench, body(bench), values), folder)
+    return log, point_seconds + screen_seconds
+
+
+def held_noise(log):
+    """The pair noise in nA that a screen took from its .noise run."""
+    found = NOISE.findall(log)
+    if len(found) != 1:
+        raise SimulationError(f"the screen printed {len(found)} noise estimates")
+    value = float(found[0])
+    if not math.isfinite(value) or value <= 0:
+        raise SimulationError(f"the screen printed noise_na = {found[0]}")
+    return found[0]
+
+
+def bias_block_deck(bench, noise_na):
+    """The screen with the bias block itself in place of the held sources, after the bench's devices as in the
+    operating point, so that every device draws the mismatch that it drew there.
+
+    The noise copy's estimate on the bias block differs from the one behind the held resistance by about 0.1%, so
+    the screen takes the held screen's estimate in place of its own and both see the same noise currents."""
+    elements, sources = re.subn(r"^\.include \S+/held_sources\.spice\n", "", body(bench), flags=re.M)
+    elements, estimates = re.subn(r"^let sigma = onoise_total$", f"let sigma = {noise_na}e-9", elements, flags=re.M)
+    if sources != 1 or estimates != 1:
+        raise SimulationError(f"{bench} has {sources} held-source includes and {estimates} noise estimates, not one")
+    return deck(f"{bench} on the bias block", elements + f".include {BENCHES / 'bias_fixture.spice'}\n")
+
+
+def post(name):
+    result = subprocess.run([sys.executable, "-m", "readout.post", name], cwd=ROOT)
+    if result.returncode != 0:
+        raise SimulationError("the waveform readout failed")
+
+
+def main(bench, real_bias=False):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log, seconds = held_screen(bench, folder)
+
+    # the same draw and seeded noise once more with the bias block in place of the held sources
+    if real_bias:
+        block = folder / "bias_block"
+        block.mkdir(exist_ok=True)
+        _, block_seconds = run("screen", bias_block_deck(bench, held_noise(log)), block)
+        seconds += block_seconds
 
     # the post script prints the figures from the screen's waveforms
-    post = subprocess.run([sys.executable, "-m", "readout.post", bench], cwd=ROOT)
-    if post.returncode != 0:
-        raise SimulationError("the waveform readout failed")
-    print(f"ngspice cpu seconds = {point_seconds + screen_seconds:.1f}")
+    post(f"{bench}_real_bias" if real_bias else bench)
+    print(f"ngspice cpu seconds = {seconds:.1f}")
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("slice_screen", "core_flips"))
+    parser.add_argument("--real-bias", action="store_true",
+                        help="screen the draw again on the bias block and compare bits and masks")
+    arguments = parser.parse_args()
+    if arguments.real_bias and arguments.bench != "slice_screen":
+        parser.error("core_flips switches its held values inside the screen and has no bias-block twin")
     try:
-        main(sys.argv[1])
+        main(arguments.bench, arguments.real_bias)
     except (SimulationError, ValueError, KeyError, OSError) as error:
         print(f"held_bias: {error}", file=sys.stderr)
         sys.exit(1)

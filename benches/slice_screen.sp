@@ -1,9 +1,14 @@
 * slice_screen: one slice through the 24-decision screen, with the bias block's outputs held at its operating point
+* behind its output resistance
 
 .param noise_sigma=0 noise_step=1u noise_change=0.2u
 
 vdda vdda 0 {vdd}
 .include held_sources.spice
+
+* route of VBC and VBM outside the bias block, the analog top's 10 fF and the 3 fF rails of four cores
+xvbcroute vbc 0 cparasitic c=22f
+xvbmroute vbm 0 cparasitic c=22f
 
 * 24 decisions at 1 MHz, margin legs changed after the 8th and 16th falling edges
 vck ck_drive 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)

@@ -270,9 +270,51 @@ In ``slice_screen`` the bias block was most of the circuit that every time point
 
 Samples 1 to 12 at tt were run again as one transient with the bias block placed after the slice, so that every device kept its draw. Bits and masks were those of the held screens in all twelve, and the DP to DN skew of the first decision agreed within 0.1 %. The same twelve runs with the bias block as it stood before this change (the replica of 24 times and twenty single unit diodes) gave the same bits and masks again.
 
-The held sources leave out two effects. One slice moves the real VBM by about a sixteenth of the 2 mV droop that ``margin_in_place`` measures with all sixteen slices. The kicks of the pair's gates on VBC are common to both devices of a pair.
+The first held sources left out two effects. One slice moves the real VBM by about a sixteenth of the 2 mV droop that ``margin_in_place`` measures with all sixteen slices. The kicks of the pair's gates on VBC are common to both devices of a pair.
 
 Samples 1 to 32 of ``slice_screen`` at tt then took 11.3 CPU seconds a run, four at a time, with 6 masked and 18 ones (with the merged replica described below). Two ``core_flips`` samples at ss_cold took 140.5 and 140.4 s a run, two at a time, against 237 to 338 s a run in the last sign-off run, and each had no flip.
+
+Held sources without the bias block's output impedance
+------------------------------------------------------
+
+The first held sources were ideal, so the held screens judged ``ones_fraction``, ``masked_fraction``, ``core_flips`` and ``core_unmasked`` with VBC and VBM held by 0 Ohm sources. In the macro VBC is the IREF pin behind the replica's 1/gm, and VBM is the margin replica's diode with the capacitor XVBMDECAP, so the kicks of a slice's own gates move both nodes, which then settle through the block's output resistance.
+
+Each held source now drives its node through the bias block's small-signal output resistance at the same draw, with the node's capacitance from the macro's netlist (benches/held_sources.spice, and the route outside the block in each bench). The operating-point deck measures both resistances with a transfer-function analysis from IREF and prints them beside the held voltages, and ``core_flips`` measures them again at typical and switches them with the held voltages. The MIM capacitor is a plain element scaled by the kit's area capacitance, because a kit MIM capacitor ahead of the bench's devices would take a mismatch draw from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Resistance at tt, ss_cold, ff_hot
+     - Capacitance at tt
+   * - VBC
+     - 18.3 to 19.2 kOhm (16 draws), 15.0 to 15.1 kOhm, 23.3 to 23.4 kOhm (2 draws each)
+     - 20 fF of route in the bias block, 10 fF in the analog top and 3 fF in each core4 not simulated (42 fF in ``slice_screen``, 39 fF in ``core_flips``)
+   * - VBM
+     - 61 to 99 kOhm (16 draws), 87 to 91 kOhm, 84 to 85 kOhm (2 draws each)
+     - 3.75 pF of XVBMDECAP with the same route as VBC
+
+The resistances come from ``signoff sim signoff/mooring_id.toml slice_screen --corner tt --samples 16 -j 2`` and from the same command with ``--corner ss_cold --samples 2`` and ``--corner ff_hot --samples 2``, on the schematic. The capacitances scale by 1.1 at ss_cold and 0.9 at ff_hot with the kit's capacitor corner. The gate capacitance of the bias block's own devices and of the other slices on IREF is left out. With a time constant of 0.7 to 0.9 ns on VBC, far shorter than the 60 ns integration, the charge that a kick takes from the integration nodes depends on the resistance and hardly on the capacitance. On VBM the time constant is 230 to 380 ns, so there the capacitor sets the droop.
+
+The resistor's thermal noise reaches the noise copy of the current generation unit through VBC, so the noise estimate of each draw rose by 0 to 3.3%. The held voltages were those of the ideal sources to the six digits printed, so every device kept its draw. Both the ideal and the held sources gave the same bits and masks in samples 1 to 16 at tt (4 masked and 8 ones), at 7.1 and 6.2 CPU seconds a run, two at a time, in two runs made one after the other under different machine loads. ``core_flips`` at ss_cold, samples 1 and 2 (``--corner ss_cold --samples 2 -j 2``, schematic), gave the same bits and masks in both of its screens with either source, at 85.3 and 83.5 s a run before and 88.1 and 87.7 s after, and no flip.
+
+The bench ``slice_screen_real_bias`` checks the held sources against the bias block. On each sample it runs the held screen, then screens the same draw again with the held sources replaced by the bias block of benches/bias_fixture.spice after the slice, as in the operating-point deck, so that every device draws the same mismatch. The second screen takes the noise estimate of the first, so both see the same seeded noise currents. The bench prints both bits and masks, ``differs`` (how many of the bit and the mask differ, 0 to 2), ``decisions_differ`` (the decisions of the 24 that differ in value, resolution or reset) and ``skew_change_ns`` (the change of the DP to DN skew of the first decision on the bias block).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples 1 to 16 at tt
+     - Result
+   * - ``differs``
+     - 0 in every sample
+   * - ``decisions_differ``
+     - 0 in every sample
+   * - ``skew_change_ns``
+     - -0.106 to +0.116 ns, against first-decision skews of 3.9 to 181 ns
+   * - CPU seconds a sample, both screens and the operating point
+     - 23.3 to 26.9, two at a time
+
+These come from ``signoff sim signoff/mooring_id.toml slice_screen_real_bias --corner tt --samples 16 -j 2``, on the schematic.
 
 Step control of the held screens
 --------------------------------

@@ -18,11 +18,36 @@ def folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def slice_bit(waves):
+    return screen.judge(screen.decisions(waves, supply(), "v(ck)", "v(q)", "v(v)", PERIOD))
+
+
+def first_skew(waves):
+    """DN's first fall after DP's at half the supply, in ns."""
+    falls = [waveform.crossings(waves, node, supply() / 2, rising=False) for node in ("v(xdut.dp)", "v(xdut.dn)")]
+    if not all(falls):
+        raise waveform.WaveformError("DP or DN never falls")
+    return (falls[1][0] - falls[0][0]) * 1e9
+
+
 def slice_screen():
-    waves = waveform.read(folder() / "screen.txt")
-    bit = screen.judge(screen.decisions(waves, supply(), "v(ck)", "v(q)", "v(v)", PERIOD))
+    bit = slice_bit(waveform.read(folder() / "screen.txt"))
     print(f"bit = {bit.value}")
     print(f"masked = {int(bit.masked)}")
+
+
+def slice_screen_real_bias():
+    """The held screen beside the same draw screened on the bias block, and how many of bit and mask differ."""
+    held_waves = waveform.read(folder() / "screen.txt")
+    real_waves = waveform.read(folder() / "bias_block" / "screen.txt")
+    held, real = slice_bit(held_waves), slice_bit(real_waves)
+    print(f"held_bit = {held.value}")
+    print(f"held_masked = {int(held.masked)}")
+    print(f"real_bit = {real.value}")
+    print(f"real_masked = {int(real.masked)}")
+    print(f"differs = {int(held.value != real.value) + int(held.masked != real.masked)}")
+    print(f"decisions_differ = {screen.differing(held.decisions, real.decisions)}")
+    print(f"skew_change_ns = {first_skew(real_waves) - first_skew(held_waves):.4f}")
 
 
 def resolve_time(waves, clock, v, supply):
@@ -98,7 +123,8 @@ def abort():
 
 
 def main(argv):
-    benches = {"slice_screen": slice_screen, "core_flips": core_flips, "top": top, "abort": abort}
+    benches = {"slice_screen": slice_screen, "slice_screen_real_bias": slice_screen_real_bias, "core_flips": core_flips,
+               "top": top, "abort": abort}
     if len(argv) != 2 or argv[1] not in benches:
         sys.exit(f"usage: python3 -m readout.post {{{','.join(benches)}}}")
     try:

@@ -59,6 +59,13 @@ def flips(first, second):
     return sum(not a.masked and not b.masked and a.value != b.value for a, b in zip(first, second))
 
 
+def differing(first, second):
+    """Decisions of two screens of one bit that differ in value, resolution or reset."""
+    if len(first) != len(second):
+        raise ValueError("the two screens hold different numbers of decisions")
+    return sum(a != b for a, b in zip(first, second))
+
+
 def both_unmasked(first, second):
     return sum(not a.masked and not b.masked for a, b in zip(first, second))
 

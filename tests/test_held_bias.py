@@ -43,3 +43,56 @@ def test_screen_has_held_sources_and_no_bias_block(held_bias, bench):
     assert "held_sources.spice" in screen
     assert "xbias" not in screen
     assert "../circuits" not in screen
+
+
+def test_bias_block_screen_keeps_the_devices_of_the_operating_point(held_bias, tmp_path):
+    point = held_bias.operating_point_deck("slice_screen", tmp_path)
+    real = held_bias.bias_block_deck("slice_screen", "1.5")
+    assert "held_sources.spice" not in real
+    assert devices(real) == devices(point)[:-1] + [f".include {held_bias.BENCHES / 'bias_fixture.spice'}"]
+
+
+def test_bias_block_screen_takes_the_held_noise(held_bias):
+    real = held_bias.bias_block_deck("slice_screen", "1.5")
+    assert "let sigma = 1.5e-9" in real
+    assert "onoise_total" not in real
+
+
+# held values of an operating point
+
+POINT_LOG = """held vbc = 0.386792
+held vbm = 0.191575
+held vbc_resistance = 18612.7
+ngspice cpu seconds = 0.6
+held vbm_resistance = 93050.4
+"""
+
+
+def test_held_values_pair_each_voltage_with_its_resistance(held_bias):
+    assert held_bias.held_values(POINT_LOG) == {"vbc": "0.386792", "vbm": "0.191575",
+                                                "vbc_resistance": "18612.7", "vbm_resistance": "93050.4"}
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    POINT_LOG.replace("held vbm_resistance = 93050.4\n", ""),
+    POINT_LOG.replace("held vbm_resistance = 93050.4", "held vbm_resistance = "),
+    POINT_LOG.replace("93050.4", "-93050.4"),
+    POINT_LOG.replace("0.191575", "nan"),
+    POINT_LOG + "held vbc = 0.4\n",
+], ids=["empty", "missing", "blank", "negative", "nan", "twice"])
+def test_incomplete_held_values_fail(held_bias, log):
+    with pytest.raises(held_bias.SimulationError):
+        held_bias.held_values(log)
+
+
+def test_garbled_held_value_fails(held_bias):
+    with pytest.raises(ValueError):
+        held_bias.held_values(POINT_LOG.replace("18612.7", "18612,7"))
+
+
+def test_held_noise_is_read_once(held_bias):
+    assert held_bias.held_noise("skew_ns = 3\nnoise_na = 1.2515\n") == "1.2515"
+    for log in ("", "noise_na = 1.2\nnoise_na = 1.3\n", "noise_na = 0\n"):
+        with pytest.raises(held_bias.SimulationError):
+            held_bias.held_noise(log)

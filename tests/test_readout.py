@@ -1,3 +1,4 @@
+import numpy
 import pytest
 
 from readout import identity, screen, waveform
@@ -77,6 +78,63 @@ def test_hamming_distance_of_unequal_identities_in_both_orders():
 def test_unequal_screens_of_different_length_fail():
     with pytest.raises(ValueError):
         screen.flips(bits([1], [False]), bits([1, 0], [False, False]))
+
+
+def test_differing_decisions_compare_value_resolution_and_reset():
+    clean, masked = screen.Decision(1, 1, 0), screen.Decision(1, 1, 1)
+    assert screen.differing([clean, clean, masked], [clean, masked, masked]) == 1
+    with pytest.raises(ValueError):
+        screen.differing([clean], [clean, clean])
+
+
+# held screen against the bias block
+
+
+def falling(times, when):
+    """A node that falls through half the supply at when, over 20 ns."""
+    return synthetic.SUPPLY * numpy.clip(0.5 + (when - times) / 20e-9, 0, 1)
+
+
+def compared(tmp_path, monkeypatch, capsys, held, real):
+    from readout import post
+    (tmp_path / "bias_block").mkdir()
+    for folder, (imbalance, skew) in ((tmp_path, held), (tmp_path / "bias_block", real)):
+        waves = synthetic.slice_screen(imbalance, MARGIN)
+        waves["v(xdut.dp)"] = falling(waves["time"], 0.55e-6)
+        waves["v(xdut.dn)"] = falling(waves["time"], 0.55e-6 + skew)
+        synthetic.write(folder / "screen.txt", waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.SUPPLY))
+    post.slice_screen_real_bias()
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_same_screen_on_both_differs_nowhere(tmp_path, monkeypatch, capsys):
+    figures = compared(tmp_path, monkeypatch, capsys, (40e-9, 10e-9), (40e-9, 10e-9))
+    assert figures["differs"] == figures["decisions_differ"] == "0"
+    assert float(figures["skew_change_ns"]) == pytest.approx(0, abs=1e-3)
+
+
+def test_mask_that_differs_is_counted(tmp_path, monkeypatch, capsys):
+    figures = compared(tmp_path, monkeypatch, capsys, (40e-9, 10e-9), (10e-9, 12e-9))
+    outputs = (figures["held_bit"], figures["held_masked"], figures["real_bit"], figures["real_masked"])
+    assert outputs == ("1", "0", "1", "1")
+    assert figures["differs"] == "1"
+    assert figures["decisions_differ"] == "8"
+    assert float(figures["skew_change_ns"]) == pytest.approx(2, abs=1e-3)
+
+
+def test_bit_and_mask_that_differ_count_twice(tmp_path, monkeypatch, capsys):
+    assert compared(tmp_path, monkeypatch, capsys, (40e-9, 10e-9), (-10e-9, 10e-9))["differs"] == "2"
+
+
+def test_missing_bias_block_screen_fails(tmp_path, monkeypatch):
+    from readout import post
+    synthetic.write(tmp_path / "screen.txt", synthetic.slice_screen(40e-9, MARGIN))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(synthetic.SUPPLY))
+    with pytest.raises(waveform.WaveformError):
+        post.slice_screen_real_bias()
 
 
 # whole macro readout
