@@ -75,8 +75,9 @@ The project's sign-off is the `signoff` command, which must be installed on the 
 | `make` | builds the controller for d_cosim and runs the whole circuit on transistors at typical for two mismatch samples, then prints one die's ID and MASK |
 | `make test` | runs the unit tests, the controller smoke bench and `signoff run` on each configuration |
 | `make generated` | writes again the decks and includes that scripts in `benches/` generate |
-| `make crossings` | runs each block's shortest bench at the crossings of process, supply and temperature and with the passives against the devices, outside CI, and writes the results into doc/crossings.md |
-| `make top-faults` | runs the whole circuit at tt through an abort and restart beside the undisturbed screen, and through a screen with IREF open, two samples each, outside CI, and writes the results into doc/top_faults.md |
+| `make crossings` | runs each block's shortest bench at the crossings of process, supply and temperature, with the passives against the devices and at the two equal-supply ends, outside CI, and writes the results into doc/crossings.md |
+| `make equal-supplies` | runs the whole circuit at ss_cold with both supplies at 1.08 V and at ff_hot with both at 1.32 V, two samples each, outside CI, and writes the results into doc/equal_supplies.md |
+| `make top-faults` | runs the whole circuit at tt through an abort and restart beside the undisturbed screen, two samples each, outside CI, and writes the results into doc/top_faults.md |
 
 The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`. `.ci/run` installs the Python packages into a virtual environment under build/venv, calls `make test`, and prints the ngspice CPU time of each bench and the wall time of the whole run.
 
