@@ -10,4 +10,4 @@ vtrim1 trim1_drive 0 {vdd}
 rtrim1 trim1_drive trimq1 1k
 vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
-xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
+xbias vbc bias_en 0 trimq0 trimq1 trimq2 decide_gated vbm vbn vbp vdda 0 bias

@@ -29,7 +29,7 @@ RTRIM0 trim0_drive trimq0 1k
 RTRIM1 trim1_drive trimq1 1k
 RTRIM2 trim2_drive trimq2 1k
 
-XDUT vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda vssa bias
+XDUT vbc bias_en vssa trimq0 trimq1 trimq2 decide_gated vbm vbn vbp vdda vssa bias
 
 * 16 cgu pairs with their ground switches closed
 VCGUMID cgu_mid 0 {vdd-0.375}

@@ -31,14 +31,14 @@ xlbias bias_en bias_en_a vddd 0 vdda 0 level_shifter
 xltrim0 trimq0 trimq0_a vddd 0 vdda 0 level_shifter
 xltrim1 trimq1 trimq1_a vddd 0 vdda 0 level_shifter
 xltrim2 trimq2 trimq2_a vddd 0 vdda 0 level_shifter
-xbias vbc bias_en_a trimq0_a trimq1_a trimq2_a vbm vbn vbp vdda 0 bias
+xbias vbc bias_en_a decide_a trimq0_a trimq1_a trimq2_a decide_gated vbm vbn vbp vdda 0 bias
 
 * decide, 1 MHz with 1 ns edges, on the controller supply
 vdecide decide_source 0 pulse(0 {vddd} 100n 1n 1n 499n 1u)
 rdecide decide_source decide 1k
 xldecide decide decide_a vddd 0 vdda 0 level_shifter
 
-xdut decide_a vbn vbp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdda 0 delay_line
+xdut decide_gated vbn vbp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdda 0 delay_line
 
 * slice loads
 xload0 ck0 vaux 0 slice_clock_load

@@ -28,7 +28,7 @@ vtrim1 trim1_drive 0 {vdd}
 rtrim1 trim1_drive trimq1 1k
 vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
-xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
+xbias vbc bias_en decide_a trimq0 trimq1 trimq2 decide_gated vbm vbn vbp vdda 0 bias
 
 * one decide edge at 20 ns, 1 ns rise, on the controller supply
 * The run stops 230 ns after the edge, so a last tap later than that has no figure and fails.
@@ -36,7 +36,7 @@ vdecide decide_source 0 pwl(0 0 20n 0 21n {vddd})
 rdecide decide_source decide 1k
 xldecide decide decide_a vddd 0 vdda 0 level_shifter
 
-xdut decide_a vbn vbp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdda 0 delay_line
+xdut decide_gated vbn vbp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 ck9 ck10 ck11 ck12 ck13 ck14 ck15 vdda 0 delay_line
 
 * slice loads
 xload0 ck0 vaux 0 slice_clock_load

@@ -20,7 +20,7 @@ vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
 
 * The outputs drive only gates, so the operating point needs no loads.
-xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
+xbias vbc bias_en 0 trimq0 trimq1 trimq2 decide_gated vbm vbn vbp vdda 0 bias
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
-.subckt bias IREF BIAS_EN TRIMQ0 TRIMQ1 TRIMQ2 VBM VBN VBP VDDA VSSA
+.subckt bias IREF BIAS_EN DECIDE TRIMQ0 TRIMQ1 TRIMQ2 DECIDE_GATED VBM VBN VBP VDDA VSSA
 
 * enable and trim inverters
-XENABLEP bias_en_n BIAS_EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives five switch gates
-XENABLEN bias_en_n BIAS_EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+XENABLEP bias_en_n enable VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives five switch gates
+XENABLEN bias_en_n enable VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 XTRIM0P trimq0_n TRIMQ0 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 XTRIM0N trimq0_n TRIMQ0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 XTRIM1P trimq1_n TRIMQ1 VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
@@ -55,8 +55,8 @@ XVBPWIRE VBP VSSA cparasitic c=10f $ delay line route, estimated
 XVBNFEEDSWITCH vbn_feed_source bias_en_n VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as the vbp switch
 XVBNFEED VBN VBP vbn_feed_source VDDA sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of the vbp diode
 XVBNDIODE VBN VBN vbn_source VSSA sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ starve device
-XVBNSWITCH vbn_source BIAS_EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ under 1 mV at 250 nA
-XVBNPULLUP VBN BIAS_EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+XVBNSWITCH vbn_source enable VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ under 1 mV at 250 nA
+XVBNPULLUP VBN enable VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 XVBNWIRE VBN VSSA cparasitic c=10f $ delay line route, estimated
 
 * cascode bias
@@ -86,9 +86,9 @@ XMASTER10 master_stack9 IREF master_stack10 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4
 XMASTER11 master_stack10 IREF master_stack11 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
 XMASTER12 master_stack11 IREF master_stack12 VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
 XMASTER13 master_stack12 IREF master_source VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u $ as the first level
-XMASTERSWITCH master_source BIAS_EN VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.2 mV at 125 nA, as the slice ground switch
+XMASTERSWITCH master_source enable VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.2 mV at 125 nA, as the slice ground switch
 XMASTERCASCODE margin_gate cascode_gate master_drain VSSA sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide for 100 mV headroom at ss_cold
-XMASTERPULLUP margin_gate BIAS_EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+XMASTERPULLUP margin_gate enable VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 * The kit's device subcircuit declares m and passes it on as mult, and one m=20 instance sets the same diode voltage
 * as twenty repeated instances, to 1 nV at 1 uA.
 XUNITDIODE margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=20 $ 20 margin units, low w/l keeps each far above its off leakage at ff_hot
@@ -122,5 +122,48 @@ XREPLICALEG1 VBM trim1_gate VDDA VDDA sg13_lv_pmos w=5.7u l=2u ng=38 $ 19 more c
 XREPLICALEG2 VBM trim2_gate VDDA VDDA sg13_lv_pmos w=11.4u l=2u ng=76 $ 19 more copies of XLEG2A to XLEG2D
 XVBMDECAP VBM VSSA cap_cmim w=50u l=50u $ 3.75 pF, VBM droop about 2 mV a decision, drawn over the core
 XVBMWIRE VBM VSSA cparasitic c=20f $ 16 slices of route, estimated
+
+* reference check
+* Without a reference every starve device is off and the taps leave slice clocks high, so the internal enable and
+* DECIDE stay low until sixteen CGU fingers at VBC pull the check node below a pull-up that needs no reference.
+* While the check fails the keeper shorts half of the pull-up, which holds the node near VDDA against the fingers'
+* leakage at ff_hot and sets the trip point near 45 nA of IREF. The switch resets the check whenever BIAS_EN is low.
+* The check comes last in the block so that the devices above keep their mismatch draws.
+XCHECKPULLUP1 check_stack1 VSSA VDDA VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ eight levels give 22 to 27 nA with no reference
+XCHECKPULLUP2 check_stack2 VSSA check_stack1 VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the first level
+XCHECKPULLUP3 check_stack3 VSSA check_stack2 VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the first level
+XCHECKPULLUP4 check_stack4 VSSA check_stack3 VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the first level
+XCHECKPULLUP5 check_stack5 VSSA check_stack4 VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the first level
+XCHECKPULLUP6 check_stack6 VSSA check_stack5 VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the first level
+XCHECKPULLUP7 check_stack7 VSSA check_stack6 VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the first level
+XCHECKPULLUP8 check_node VSSA check_stack7 VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the first level
+XCHECKKEEPER check_stack4 enable VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, shorts four levels while the check fails
+XCHECKFINGER1 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER2 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER3 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER4 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER5 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER6 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER7 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER8 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER9 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER10 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER11 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER12 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER13 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER14 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER15 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKFINGER16 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
+XCHECKSWITCH check_source BIAS_EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, off with BIAS_EN low, so the pull-up draws nothing
+XCHECKP enable check_node VDDA VDDA sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, so a check node a little below VDDA leaks little through it
+XCHECKN enable check_node VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+
+* decide gate
+XDECIDEP1 decide_n DECIDE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ rise close to the fall of the series pair
+XDECIDEP2 decide_n enable VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ equal to XDECIDEP1
+XDECIDEN1 decide_n DECIDE decide_stack VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ DECIDE at the output for the faster edge
+XDECIDEN2 decide_stack enable VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ equal to XDECIDEN1
+XDECIDEOUTP DECIDE_GATED decide_n VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ drives the first tap
+XDECIDEOUTN DECIDE_GATED decide_n VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ half the pmos width for equal edges
 
 .ends bias

@@ -17,8 +17,9 @@ XLTRIM0 TRIMQ0 TRIMQ0_A VDDD VSSD VDDA VSSA level_shifter
 XLTRIM1 TRIMQ1 TRIMQ1_A VDDD VSSD VDDA VSSA level_shifter
 XLTRIM2 TRIMQ2 TRIMQ2_A VDDD VSSD VDDA VSSA level_shifter
 
-XBIAS IREF BIAS_EN_A TRIMQ0_A TRIMQ1_A TRIMQ2_A VBM VBN VBP VDDA VSSA bias
-XDELAY DECIDE_A VBN VBP CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 VDDA VSSA delay_line
+* DECIDE reaches the delay line through the bias block, which holds it low without a reference.
+XBIAS IREF BIAS_EN_A DECIDE_A TRIMQ0_A TRIMQ1_A TRIMQ2_A DECIDE_GATED VBM VBN VBP VDDA VSSA bias
+XDELAY DECIDE_GATED VBN VBP CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 VDDA VSSA delay_line
 
 XCORE0 CK0 CK1 CK2 CK3 MP_A MN_A IREF VBM Q0 Q1 Q2 Q3 V0 V1 V2 V3 VDDA VSSA core4
 XCORE1 CK4 CK5 CK6 CK7 MP_A MN_A IREF VBM Q4 Q5 Q6 Q7 V4 V5 V6 V7 VDDA VSSA core4
