@@ -20,7 +20,7 @@ vtrim2 trim2_drive 0 0
 rtrim2 trim2_drive trimq2 1k
 
 * The outputs drive only gates, so the operating point needs no loads.
-xbias vbc bias_en trimq0 trimq1 trimq2 vbm vbn vbp vdda 0 bias
+xbias vbc bias_en 0 trimq0 trimq1 trimq2 decide_gated vbm vbn vbp vdda 0 bias
 
 * A slice's margin device and CGU device, copied without mismatch (mm_ok=0) so that their ratio follows the die's
 * bias alone. Their drains sit at the middle of the integration ramp, and they come last so that the bias block keeps
