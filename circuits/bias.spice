@@ -127,7 +127,8 @@ XVBMWIRE VBM VSSA cparasitic c=20f $ 16 slices of route, estimated
 * Without a reference every starve device is off and the taps leave slice clocks high, so the internal enable and
 * DECIDE stay low until sixteen CGU fingers at VBC pull the check node below a pull-up that needs no reference.
 * While the check fails the keeper shorts half of the pull-up, which holds the node near VDDA against the fingers'
-* leakage at ff_hot and sets the trip point near 45 nA of IREF. The switch resets the check whenever BIAS_EN is low.
+* leakage at ff_hot and sets the trip point near 45 nA of IREF. With BIAS_EN low the switch opens the fingers' path
+* and the pull-up returns the check to its failing state.
 * The check comes last in the block so that the devices above keep their mismatch draws.
 XCHECKPULLUP1 check_stack1 VSSA VDDA VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ eight levels give 22 to 27 nA with no reference
 XCHECKPULLUP2 check_stack2 VSSA check_stack1 VDDA sg13_lv_pmos w=0.15u l=25u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as the first level

@@ -368,4 +368,36 @@ Whole-circuit fault decks
 
 The abort deck (``top_abort``) first ran with the step control of ``top`` (``signoff sim benches/top_faults.toml top_abort --corner tt --samples 2``, schematic). Sample 2 stopped with ``Timestep too small`` at 14.09 us, before EN fell, although ``top`` runs the same draw through that time: the deck's later EN edges and its longer end time change the step sequence from the start. The fault decks therefore take the setting that completed every whole-circuit run tried (chgtol 0.1 fC with ``xtrtol`` 7), and they run outside CI through ``make top-faults``.
 
-With IREF open (``top_iref_absent``, ``make top-faults``, schematic, as the start-up fault notes record) every bit was masked in both samples, but the macro drew 81 to 82 uW from VDDA while BIAS_EN was high, about eight times its power with the reference present. The cause was not examined, and no row limits the supply current with IREF open.
+With IREF open (``top_iref_absent``, ``make top-faults``, schematic, as the start-up fault notes record) every bit was masked in both samples, but the macro drew 81 to 82 uW from VDDA while BIAS_EN was high, about eight times its power with the reference present. No row limits the supply current with IREF open, and the next section gives the cause.
+
+Slice clocks stuck high with IREF open
+--------------------------------------
+
+With IREF open, VBC sits 10 to 40 mV above VSSA, and in the first cut BIAS_EN alone switched the bias legs. Once BIAS_EN rose, VBP settled near 0.99 V and VBN near 0.09 V, so every starve device of the delay line was off and each tap's slow node was held only by leakage. The slow node of tap 0 leaked low by about 12 us and left CK0 high, and the later taps followed. Each slice with its clock stuck high kept its second-stage tail on, up to 3 uA, into an input pair whose gates stayed high because DP and DN never discharged, and the VDDA current rose from 0.07 uA to 57 uA. The full mask held only because VBC near VSSA stops every pair. Gating BIAS_EN alone would not have been enough, because with BIAS_EN low the delay line follows DECIDE as a plain inverter chain, and the slices would then decide with no pair current.
+
+The bias block now holds a reference check, described in the bias block notes, which keeps the block's internal enable low while no current flows into IREF, and DECIDE reaches the delay line through a gate in the bias block that the same enable holds low. Without a reference the line is a plain inverter chain whose input stays low, so every slice clock stays low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, tt, no mismatch)
+     - Without the check
+     - With the check
+   * - Analog power during the screen, IREF open
+     - 82.17 uW
+     - 0.115 uW
+   * - MASK, IREF open
+     - 0xFFFF
+     - 0xFFFF
+   * - Highest slice clock during the screen, IREF open
+     - not recorded
+     - 1.1 mV
+   * - Highest internal enable and DECIDE_GATED during the screen, IREF open
+     - not present
+     - 15.8 mV and 5.0 mV
+
+Both power and mask figures come from ``signoff sim benches/top_faults.toml top_iref_absent --corner tt --samples 0 -j 1``, on the block without the check and with it. The clock and enable figures come from a copy of the same deck that also saves the slice clocks and the check's nodes and reads their highest value while BIAS_EN is high, and that copy gave the same power and mask. The bench's rows run two mismatch samples, and ``signoff sim`` takes no single sample, so these runs have none.
+
+A copy of the ``top`` deck ended at 12.2 us, with the reference present (schematic, tt, no mismatch), showed the check passing 11.4 ns after BIAS_EN rose at 7.50 us, DECIDE_GATED following the first DECIDE at 11.50 us, CK0 and CK15 rising 4.5 ns and 72.5 ns after DECIDE, and V rising to 1.22 V on all sixteen slices in the first decision.
+
+A first version of the check reset its node to VDDA with a minimum PMOS driven by BIAS_EN. In ``bias_op`` at tt, whose Gear integration the other benches do not use, that fast edge on the node ended the run with ``Timestep too small`` at node ``iref_out`` when BIAS_EN fell. The check now returns to its failing state through the pull-up alone, which takes 0.18 to 0.29 us over the corners, as the bias block notes record.

@@ -14,20 +14,26 @@ The starve biases come from a stack at VBC that sinks about 250 nA from the VBP 
 
 VBC and VBM carry a 20 fF wire load inside the block, VBN and VBP 10 fF. VBM also carries the 3.75 pF capacitor.
 
+A reference check holds the rest of the block off while no current flows into IREF. Without a reference VBC sits within a few tens of millivolts of VSSA, every starve device of the delay line is off, and the taps drift until slice clocks stick high with their second-stage tails on. The check is sixteen CGU devices (w=0.15u l=0.13u) with their gates at VBC, which pull a check node down against a pull-up that needs no reference, a stack of eight PMOS devices (w=0.15u l=25u) with their gates at VSSA that carries 22 to 27 nA over the corners. While the reference is present the fingers hold the node near VSSA, and an inverter raises the block's internal enable. While the check fails, a minimum PMOS driven by the internal enable shorts the upper four levels of the stack. The node then stays close to VDDA against the fingers' leakage at ff_hot, and the check passes only once the fingers carry about twice the pull-up current. A minimum NMOS switch under the fingers, driven by BIAS_EN, opens the check's only current path while BIAS_EN is low and lets the pull-up return the check to its failing state. The check comes last in the netlist, so the devices above it keep their mismatch draws.
+
+The internal enable replaces BIAS_EN at every leg switch of the block and gates the slice clock. DECIDE enters the block at the VDDA level, passes through a NAND gate with the internal enable and an inverter, and leaves as DECIDE_GATED for the first tap of the delay line. Without a reference the delay line is therefore a plain inverter chain whose input is held low, and every slice clock stays low.
+
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | IREF | current input | 2 uA sunk into the macro, drain and gate of the replica diode, taken by the slices as VBC |
-| BIAS_EN | input, VDDA level | high enables every leg except the replica |
+| BIAS_EN | input, VDDA level | high enables every leg except the replica, once the reference check passes |
+| DECIDE | input, VDDA level | slice clock from the controller, through the level shifter |
 | TRIMQ0, TRIMQ1, TRIMQ2 | input, VDDA level | margin code, weights 1, 2 and 4 |
 | VBM | output | margin device gate bias |
 | VBN, VBP | output | delay line starve biases |
+| DECIDE_GATED | output | DECIDE while the internal enable is high, otherwise low, to the first tap of the delay line |
 | VDDA, VSSA | supply | 1.08 to 1.32 V |
 
 ## Operation
 
-With BIAS_EN high the margin current in the replica diode is (TRIMQ + 1) x IREF/320.
+With BIAS_EN high and the reference check passed, the margin current in the replica diode is (TRIMQ + 1) x IREF/320.
 
 | TRIMQ code | Margin current |
 |---|---|
@@ -35,7 +41,9 @@ With BIAS_EN high the margin current in the replica diode is (TRIMQ + 1) x IREF/
 | 3 (default) | 25 nA |
 | 7 | 50 nA |
 
-With BIAS_EN low, VBN is driven to VDDA and VBP to VSSA, so the delay line becomes a plain inverter chain. Every leg except the replica is off and the block draws only leakage from VDDA. VBC stays at its operating value because IREF still flows in the replica, and VBM decays towards VSSA.
+With BIAS_EN low, VBN is driven to VDDA and VBP to VSSA, so the delay line becomes a plain inverter chain. Every leg except the replica is off and the block draws only leakage from VDDA, the reference check included. VBC stays at its operating value because IREF still flows in the replica, and VBM decays towards VSSA.
+
+With BIAS_EN high and no current into IREF, the reference check fails and the block behaves as with BIAS_EN low, except that DECIDE_GATED also stays low. The controller then finds no slice resolved and masks every bit.
 
 ## Operating point
 
@@ -85,6 +93,35 @@ The figures below come from `signoff sim signoff/mooring_id.toml bias_op margin_
 
 The replica sets the floor of the margin reference spread. In copies of the block with the kit's mm_ok=0 on every device but one group, the spread at ss_cold over 128 samples is 0.20 with mismatch on the replica alone and 0.08 on the master alone, so a larger master would gain little. The whole block gives 0.224 at ss_cold over 128 samples (`signoff sim signoff/mooring_id.toml margin_reference --corner ss_cold --samples 128`). The 32-sample row at ss_cold is therefore within its own sampling error, about 13%, of the limit, and a change elsewhere in the netlist that reorders the mismatch draws can move it by that much. The replica's mismatch cancels in the ratio of the margin to the CGU current of the same die, which is what sets the masked share.
 
+## Reference check
+
+The check is judged by two benches of its own, run through benches/reference_check.toml. benches/reference_check.sp feeds IREF from an ideal 2 uA source, raises BIAS_EN at 1 us, pulses DECIDE once at 2 us and lowers BIAS_EN at 3 us, then runs again with the source set to zero and nothing else on the pin. benches/reference_trip.sp holds BIAS_EN high and sweeps IREF up from zero and back down, and reads where the internal enable crosses half of VDDA. The settling and release times run from BIAS_EN to the internal enable, each at half of VDDA. The first DECIDE comes 4 us after BIAS_EN rises.
+
+| Figure (schematic, `signoff sim benches/reference_check.toml reference_check reference_trip --corner tt,ss_cold,ff_hot`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settling time after BIAS_EN rises | 11.8 ns | 12.8 ns | 11.6 ns |
+| Release time after BIAS_EN falls | 224 ns | 294 ns | 181 ns |
+| DECIDE to DECIDE_GATED, rising and falling | 0.09 and 0.21 ns | 0.22 and 0.23 ns | 0.05 and 0.14 ns |
+| IREF at which the check passes | 47 nA | 43 nA | 41 nA |
+| IREF at which the check drops out | 23 nA | 23 nA | 18 nA |
+| IREF open, highest internal enable | 1.3 mV | 1.3 mV | 1.8 mV |
+| IREF open, lowest check node | 1193 mV | 1076 mV | 1031 mV |
+| IREF open, VDDA current of the block | 7.9 nA | 5.3 nA | 109 nA |
+
+Over 32 mismatch samples at each corner (`signoff sim benches/reference_check.toml reference_check reference_trip --corner tt,ss_cold,ff_hot --samples 32 -j 1`, schematic), the check settled within 19.6, 25.3 and 16.9 ns and released within 258, 341 and 209 ns at tt, ss_cold and ff_hot. It passed at no more than 117, 157 and 72 nA of IREF. The logarithm of that current has a sigma of 0.34, 0.52 and 0.29, so a die five sigma out would pass at 277, 614 and 166 nA, well below the 2 uA reference. With IREF open the internal enable stayed below 2.6 mV and the check node above 816 mV in every sample. The block then drew at most 176 nA at ff_hot, where the fingers' leakage holds the node below VDDA and the inverter after it conducts a little. DECIDE_GATED followed DECIDE within 0.35 ns rising and 0.39 ns falling.
+
+With the reference present the check adds only gate load to VBC and draws the pull-up current. `signoff sim signoff/mooring_id.toml bias_op delay_taps --corner tt,ss_cold,ff_hot -j 1` on the schematic reads the figures below against the same command on the block without the check. VBC moves by at most 0.02 mV and VBM at code 3 by at most 0.02 mV. `signoff sim signoff/mooring_id.toml margin_reference --corner tt --samples 8 -j 1` keeps every sample's draw and reads the same spread, 0.1427, with each sample's margin reference lower by about 0.02 %. `signoff sim signoff/mooring_id.toml slice_decide margin_in_place --corner tt -j 1` reads an in-place margin of 0.989 for slot 0 and 0.953 for slot 15 with a VBM droop of 2.32 mV, as the block without the check does.
+
+| Figure (schematic) | Without the check, tt, ss_cold, ff_hot | With the check, tt, ss_cold, ff_hot |
+|---|---|---|
+| Total static current at code 3, IREF included (bias_static) | 3.433, 3.365, 3.408 uA | 3.464, 3.389, 3.463 uA |
+| VDDA current, BIAS_EN low | 8.9, 5.2, 88.4 nA | 12.6, 7.0, 112.5 nA |
+| VBC settling | 6, 9, 12 ns | 18, 22, 21 ns |
+| VBN settling | 0.17, 0.14, 0.21 us | 0.18, 0.16, 0.22 us |
+| DECIDE to CK0 (delay_insertion) | 4.53, 5.36, 4.80 ns | 4.58, 5.33, 4.90 ns |
+| DECIDE to CK15 (delay_last_tap) | 72.0, 75.2, 89.3 ns | 72.1, 75.2, 89.3 ns |
+| CK15 high phase less DECIDE high phase | 0.41, 1.20, 11.99 ns | 0.37, 1.31, 11.58 ns |
+
 ## Limitations
 
 The CGU current in a slice is about 1.4 times IREF/16 at tt, because the replica drain sits at VBC while a slice drain sits near VDDA - 0.375 V. The margin device gains almost the same factor over the same drain voltage, so the margin ratio holds over the corners.
@@ -93,6 +130,10 @@ At ff_hot VBM is only 28 mV at code 0, below the drain voltage at which the marg
 
 The starve NMOS devices carry about 1.4 times the VBN diode current when their drains sit at mid-supply, for the same reason as the CGU devices.
 
-The VBM capacitor slows VBM after BIAS_EN rises, to at most 3.5 us at code 3 and 8.2 us at code 0 over the corners and the crossings. The controller spends four cycles settling the bias and eight on zero-margin decisions before the first decision that injects a margin, so VBM has 12 us. With BIAS_EN low the added copies of the unit legs leak into VBM, so the disabled VDDA current is 11 nA at tt and 95 nA at ff_hot.
+The VBM capacitor slows VBM after BIAS_EN rises, to at most 3.5 us at code 3 and 8.2 us at code 0 over the corners and the crossings. The controller spends four cycles settling the bias and eight on zero-margin decisions before the first decision that injects a margin, so VBM has 12 us. With BIAS_EN low the added copies of the unit legs leak into VBM, so the disabled VDDA current is 13 nA at tt and 112 nA at ff_hot with the reference check.
 
-The stacked master and sink follow a replica finger less closely over the corners than the single devices of the first cut. Against the first cut on the same bench, the code-3 margin current moved by +1.2%, -2.2% and -2.8% at tt, ss_cold and ff_hot, and the starve NMOS current by +1.8%, -4.4% and -9.8%. The last tap of benches/delay_taps.sp moved from 73.2, 72.7 and 80.4 ns to 72.0, 75.2 and 89.2 ns. The gates of both stacks add to the load on IREF, so VBC now settles in 6 to 12 ns.
+The stacked master and sink follow a replica finger less closely over the corners than the single devices of the first cut. Against the first cut on the same bench, the code-3 margin current moved by +1.2%, -2.2% and -2.8% at tt, ss_cold and ff_hot, and the starve NMOS current by +1.8%, -4.4% and -9.8%. The last tap of benches/delay_taps.sp moved from 73.2, 72.7 and 80.4 ns to 72.0, 75.2 and 89.2 ns. The gates of both stacks and of the reference check add to the load on IREF, so VBC now settles in 18 to 22 ns.
+
+The reference check holds its failing state only once VDDA has settled. While VDDA ramps, the pull-up stack charges the check node more slowly than the supply rises, so the internal enable follows the ramp, and a DECIDE pulse from the controller's undefined outputs then reaches the delay line as it did before the check. In a copy of the `top` deck ended at 12.2 us and run through `signoff sim` at tt with no mismatch (schematic), the internal enable fell about 0.35 us after VDDA reached 1.2 V, 5 us before BIAS_EN rose, and it rose again 11.4 ns after BIAS_EN.
+
+Once the check has passed it holds down to about 20 nA of IREF, and at ff_hot down to 2.5 nA in one of 32 samples, so a reference lost while BIAS_EN is high is found only at the next start.
