@@ -29,12 +29,12 @@ Findings on the plan
      - With IREF absent the starved taps float, CK can stick high, and a bit that never saw its pair is reported unmasked.
      - high
      - BIAS_EN low makes the line a plain inverter chain that holds CK low, and V is also checked low on the rising edge.
-     - controller smoke bench (V stuck high), and ``top_iref_absent`` through ``make top-faults`` (whole circuit at tt, schematic, IREF open, two samples): MASK 0xFFFF in both. It runs outside CI for its cost and is listed in ``signoff/pending``.
+     - controller smoke bench (V stuck high), and ``top_iref_absent`` in CI (whole circuit at tt, schematic, IREF open) with rows for a full mask, every slice clock low and the analog power, as finding 13 records
    * - 4
      - BIAS_EN falling while an edge is inside the delay line leaves late slices with CK high and a tap drawing crowbar current.
      - medium
      - BIAS_EN falls a full cycle after the last DECIDE fall, and the disabled line still passes any edge in flight.
-     - controller smoke bench (abort and restart), and ``top_abort`` through ``make top-faults`` (whole circuit at tt, schematic, EN dropped during the plus phase and raised again, two samples): no slice clock high from one cycle after the last DECIDE pulse, 76 nA idle, and the restart gave the undisturbed ID and MASK in 63 cycles. It runs outside CI for its cost and is listed in ``signoff/pending``.
+     - controller smoke bench (abort and restart), ``top_abort`` in CI (whole circuit at tt, schematic, EN dropped in the first plus decision) with the rows ``abort_clocks_high`` and ``abort_idle_current``, and ``top_restart`` through ``make top-faults``, which raises EN again and compares the restarted ID and MASK with the undisturbed screen of the same draws (doc/top_faults.md)
    * - 5
      - TRIM taken straight from the pins lets a change during the screen unmask a bit that the default screen masks.
      - medium
@@ -77,7 +77,7 @@ Cases from the second reading
      - Controller levels at 1.08 V enter a 1.32 V analog domain without shifting, which starves the first delay tap and leaves the BIAS_EN pull-up partly on.
      - medium
      - DECIDE, BIAS_EN, MP, MN and TRIMQ pass through level shifters into VDDA, and the controller reads Q and V through buffers on VDDD.
-     - ``delay_last_tap_vdda_high`` (VDDA 1.32 V, VDDD 1.08 V, fast and hot) and ``delay_last_tap_vddd_high`` (VDDA 1.08 V, VDDD 1.32 V, slow and cold) on the ``delay_taps`` bench, which drives DECIDE, BIAS_EN and TRIMQ from the controller supply through the shifters, and ``id_valid_vdda_high`` and ``id_valid_vddd_high`` on the whole circuit at the same supplies
+     - the locked corners, which take VDDD at the other end of its range from VDDA (ss_cold with VDDD 1.32 V, ff_hot with VDDD 1.08 V), so every row at every corner crosses the shifters at their harder split. The ``delay_taps`` bench drives DECIDE, BIAS_EN and TRIMQ from the controller supply through the shifters, and its rows ``delay_insertion_vddd_high`` (ff_hot, VDDD 1.32 V) and ``delay_last_tap_vddd_low`` (ss_cold, VDDD 1.08 V) keep the equal-supply ends in CI. ``make equal-supplies`` runs the whole circuit at both ends (doc/equal_supplies.md).
 
 Findings on the first cut
 -------------------------
