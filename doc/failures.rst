@@ -443,3 +443,36 @@ Both power and mask figures come from ``signoff sim benches/top_faults.toml top_
 A copy of the ``top`` deck ended at 12.2 us, with the reference present (schematic, tt, no mismatch), showed the check passing 11.4 ns after BIAS_EN rose at 7.50 us, DECIDE_GATED following the first DECIDE at 11.50 us, CK0 and CK15 rising 4.5 ns and 72.5 ns after DECIDE, and V rising to 1.22 V on all sixteen slices in the first decision.
 
 A first version of the check reset its node to VDDA with a minimum PMOS driven by BIAS_EN. In ``bias_op`` at tt, whose Gear integration the other benches do not use, that fast edge on the node ended the run with ``Timestep too small`` at node ``iref_out`` when BIAS_EN fell. The check now returns to its failing state through the pull-up alone, which takes 0.18 to 0.29 us over the corners, as the bias block notes record.
+
+Whole-circuit step control, third round
+---------------------------------------
+
+The sign-off run before this round stopped both ``top`` runs at ss_cold and one of the two split-supply runs at ss_cold, each with a Newton iterate that reached NaN as a latch turned regenerative, as recorded above. The setting that had completed every whole-circuit run tried on the first cut, trapezoidal integration at reltol 1e-4 with the 5 ns limit, ``xtrtol`` 7 and a charge tolerance of 0.1 fC, was then run on the corners as they now stand. Two samples at ss_cold with VDDD 1.32 V, at ff_hot with VDDD 1.08 V and at ss_cold with both supplies at 1.08 V all ran through and read 63 cycles, at 2,036 to 2,262 CPU seconds a run, six at a time on one machine (``signoff sim signoff/mooring_id.toml top --corner ss_cold --at vddd=1.32 --samples 2`` and the same at the other two cases, schematic, before the reference check was added to the bias block). The same setting had taken 3,235 to 3,528 s a run on another machine of the same kind, so settings are compared only on one machine.
+
+``top`` and every whole-circuit fault deck now take that setting, written once in benches/top.py. No cheaper setting was tried in this round, since every cheaper one of the two earlier rounds stopped runs that this one completes. The cases below ran through on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Runs
+     - CPU s a run
+     - Outcome
+   * - ss_cold and ff_hot with both supplies equal, before the reference check (``make equal-supplies``, four at a time beside two other simulations)
+     - 4
+     - 1,931 to 2,117
+     - all complete, 63 cycles
+   * - the same after the reference check (doc/equal_supplies.md)
+     - 4
+     - 2,037 to 2,209
+     - all complete, 63 cycles
+   * - ``top_abort`` at tt, no mismatch, before the reference check (``signoff sim signoff/start_up.toml top_abort --corner tt -j 1``)
+     - 1
+     - 1,022
+     - complete, no slice clock high, 76.0 nA idle
+   * - ``top_iref_absent`` at tt, no mismatch, with the reference check (``signoff sim benches/top_faults.toml top_iref_absent --corner tt --samples 0 -j 1``, when the deck still stood in that configuration)
+     - 1
+     - 360
+     - complete, MASK 0xFFFF
+
+The reference check adds devices to the bias block ahead of the four cores in the analog top, and the kit draws mismatch in netlist order, so every whole-circuit sample now draws another die than it drew before. Sample 1 read ID 0xD5B5 with MASK 0x2002 at ff_hot with both supplies at 1.32 V before the check and 0x4C54 with MASK 0x2022 after it.

@@ -25,7 +25,7 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 |---|---|---|---|
 | VDDA, VSSA | supply | analog | 1.08 to 1.32 V |
 | VDDD, VSSD | supply | digital | 1.08 to 1.32 V, controller and level-shifter inputs |
-| IREF | current input | VDDA | 2 uA sunk into the macro |
+| IREF | current input | VDDA | 2 uA sunk into the macro; without it every bit is masked and the slice clocks stay low |
 | CLK | input | VDDD | 1 MHz |
 | RST_N | input | VDDD | asynchronous reset, low at power-up |
 | EN | input | VDDD | the screen starts when EN is high after reset |

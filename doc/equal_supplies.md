@@ -11,8 +11,8 @@ Run on 2026-12-26 with `signoff sim signoff/mooring_id.toml top --corner ss_cold
 
 | Corner | VDDA (V) | VDDD (V) | Sample | ID, MASK | Valid after | Screen power | ngspice CPU s | Run |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 1.08 | 1.08 | 1 | 0xD5B7, 0x2000 | 63 cycles | 6.74 uW | 2,030 | complete |
-| ss_cold | 1.08 | 1.08 | 2 | 0x43E3, 0x0000 | 63 cycles | 7.78 uW | 2,117 | complete |
-| ff_hot | 1.32 | 1.32 | 1 | 0xD5B5, 0x2002 | 63 cycles | 15.06 uW | 1,931 | complete |
-| ff_hot | 1.32 | 1.32 | 2 | 0x43E1, 0x0002 | 63 cycles | 17.47 uW | 1,971 | complete |
+| ss_cold | 1.08 | 1.08 | 1 | 0x4C54, 0x2220 | 63 cycles | 6.85 uW | 2,113 | complete |
+| ss_cold | 1.08 | 1.08 | 2 | 0x5A4C, 0x0000 | 63 cycles | 7.92 uW | 2,209 | complete |
+| ff_hot | 1.32 | 1.32 | 1 | 0x4C54, 0x2022 | 63 cycles | 15.57 uW | 2,037 | complete |
+| ff_hot | 1.32 | 1.32 | 2 | 0x524C, 0x0802 | 63 cycles | 17.96 uW | 2,098 | complete |
 
