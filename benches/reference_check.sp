@@ -21,6 +21,10 @@ xbias vbc bias_en decide trimq0 trimq1 trimq2 decide_gated vbm vbn vbp vdda 0 bi
 
 .csparam half={vdd/2}
 
+* The charge tolerance lets the step be cut ahead of the check's own edges, as in the screens. Without it the run
+* at ff_hot stopped with a time step too small as BIAS_EN fell.
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 save v(bias_en) v(decide) v(decide_gated) v(xbias.enable) v(xbias.check_node) v(vbc) v(vbn) i(vdda)

@@ -156,8 +156,15 @@ XCHECKFINGER14 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as
 XCHECKFINGER15 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
 XCHECKFINGER16 check_node IREF check_source VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cgu device
 XCHECKSWITCH check_source BIAS_EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, off with BIAS_EN low, so the pull-up draws nothing
-XCHECKP enable check_node VDDA VDDA sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, so a check node a little below VDDA leaks little through it
+* The enable is a NOR of the check node and BIAS_EN inverted. The check node lags VDDA during the supply ramp, and
+* with an inverter alone the enable followed the ramp and then fell through the keeper's loop as VDDA settled, a
+* regeneration inside a long time step that ended a whole-circuit run.
+XCHECKOFFP bias_off BIAS_EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+XCHECKOFFN bias_off BIAS_EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+XCHECKP enable_stack check_node VDDA VDDA sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, so a check node a little below VDDA leaks little through it
+XCHECKPOFF enable bias_off enable_stack VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, in series with the long pmos
 XCHECKN enable check_node VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
+XCHECKNOFF enable bias_off VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds the enable low while BIAS_EN is low
 
 * decide gate
 XDECIDEP1 decide_n DECIDE VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ rise close to the fall of the series pair

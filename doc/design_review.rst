@@ -112,6 +112,34 @@ Findings on the first cut
      - Partly fixed. ``slice_screen`` and ``core_flips`` hold the bias block's outputs at the operating point of each draw, which cut them to 2,588 and 14,527 CPU seconds from 12,047 and 27,114, and ``top`` lost the kit buffers on Q and V, which cut a completed whole-circuit run to 2,603 to 2,922 s from 4,205 to 4,476 s. A stop is a Newton iterate that reaches NaN while a latch turns regenerative during a long step, and ngspice starts every shorter retry of the kit's compiled devices from that iterate. A charge tolerance of 0.1 fC lets the truncation error control cut the step ahead of each regeneration, and the screens keep it. Every whole-circuit setting tried that takes fewer points (``xtrtol`` 7 with or without a damped trapezoidal rule, reltol 1e-3, Gear integration) stopped more runs than the first cut's, some at tt, so ``top`` keeps the first-cut setting. In the sign-off run of the held-bias design three of the ten whole-circuit runs stopped, two at ss_cold and one with VDDD at 1.32 V, and they stay open. That run took 5,529 s on 8 cores and 42,721 CPU seconds, so the 30-minute budget is still not met.
      - the stop traced with ``set ngdebug`` and the step-control trials in the design failure notes, ``core_flips`` at every corner, and the CPU time of each bench in the CI log
 
+Findings on the corners and mismatch work
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - ``slice_screen`` and ``core_flips`` held VBC and VBM with 0 Ohm sources at the operating point of each draw, so four specification rows were judged with an ideal source in place of the bias block's output.
+     - high
+     - Each held source drives its node through the bias block's own small-signal output resistance at that draw, measured by a transfer-function analysis in the operating-point deck (18.3 to 19.2 kOhm on VBC and 61 to 99 kOhm on VBM at tt), with the route capacitance and, on VBM, the 3.75 pF capacitor. ``core_flips`` measures them again at typical.
+     - ``held_bias_agreement`` in CI: ``slice_screen_real_bias`` screens 16 draws at tt on the held sources and again on the bias block with the same noise, and counts the bits and masks that differ (at most one output in the 16 draws). Its first run (``signoff sim signoff/mooring_id.toml slice_screen_real_bias --corner tt --samples 16 -j 2``, schematic) found no difference in any bit, mask or decision. The held sources with the resistances gave the same bits and masks as the 0 Ohm sources on the same 16 draws.
+   * - 13
+     - With IREF open the screen drew 81 to 82 uW, because every starve device of the delay line was off, the taps leaked until slice clocks stuck high, and each stuck slice held its second-stage tail on.
+     - medium
+     - A reference check in the bias block (sixteen CGU devices at VBC against a pull-up stack that needs no reference) holds the block's internal enable and the slice clock DECIDE low until current flows into IREF. It passes at 41 to 47 nA of IREF and draws 22 to 27 nA, and the bias block notes give its figures.
+     - ``top_iref_absent`` in CI (signoff/start_up.toml, whole circuit at tt, schematic): rows ``iref_absent_unmasked``, ``iref_absent_clocks_high`` and ``iref_absent_power`` (at most 20 uW). The power fell from 82.17 uW to 0.115 uW on the same deck without and with the check (``signoff sim benches/top_faults.toml top_iref_absent --corner tt --samples 0 -j 1``, when the deck still stood in that configuration).
+   * - 14
+     - ``margin_reference_spread`` read 0.226 at ss_cold on 32 samples against 0.25, within the sampling error of 32 draws, and it carries the replica's own mismatch, which cancels in the ratio that sets masking.
+     - medium
+     - The row runs on 128 samples, and a second row, ``margin_cgu_spread``, holds the spread of the margin over the die's own CGU current to at most 0.25. Both currents are read on mismatch-free copies of the slice's margin device and CGU device at the die's VBM and VBC.
+     - ``margin_reference``, 128 samples at every corner in CI. ``signoff sim signoff/mooring_id.toml margin_reference --samples 128 -j 2`` (schematic, before the reference check, which leaves every draw of the block as it was) read 0.133 to 0.218 for the spread against IREF and 0.072 to 0.138 against the die's CGU current.
+
 VBM droop in place
 ------------------
 
