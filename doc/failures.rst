@@ -476,3 +476,10 @@ The sign-off run before this round stopped both ``top`` runs at ss_cold and one 
      - complete, MASK 0xFFFF
 
 The reference check adds devices to the bias block ahead of the four cores in the analog top, and the kit draws mismatch in netlist order, so every whole-circuit sample now draws another die than it drew before. Sample 1 read ID 0xD5B5 with MASK 0x2002 at ff_hot with both supplies at 1.32 V before the check and 0x4C54 with MASK 0x2022 after it.
+
+A reference check that followed the supply ramp
+-----------------------------------------------
+
+The first form of the reference check made the internal enable with an inverter from the check node. In the sign-off run of that form, ``top`` at tt, sample 1, stopped with ``Timestep too small`` at 1.95 us, while VDDA was still ramping, after 23 CPU seconds. A copy of the run that saved the check's nodes showed the cause. With BIAS_EN low the fingers' switch is open, but the fingers had charged their common source to about 0.3 V, and the check node, pulled up by 25 nA through a stack that is nearly off at low VDDA, lagged the supply at 0.44 V with VDDA at 1.17 V. The inverter therefore held the internal enable high through most of the ramp, with the bias legs and the DECIDE gate open. As VDDA settled the enable began to fall, the keeper turned on and pulled up half of the stack, which lowered the enable further, and that loop regenerated inside a 5 ns step, the pattern that ends in a NaN iterate.
+
+The enable is now a NOR gate of the check node and the inverted BIAS_EN, so BIAS_EN low holds the enable low whatever the check node does, and the keeper's loop can close only while BIAS_EN is high. A copy of the ``top`` deck that stops at 4 us through an ngspice breakpoint, keeping the 70 us run's step sequence, stopped tt sample 1 at 1.95 us with the inverter and ran all six samples of the sign-off run past 4 us with the NOR gate (``signoff sim`` on that copy at tt, ss_cold and ff_hot, two samples each, schematic). With BIAS_EN falling, the enable now drops within 1 ns instead of about 0.2 us, and ``benches/reference_check.sp`` at ff_hot then stopped with a time step too small at that edge until it took the screens' charge tolerance of 0.1 fC.

@@ -14,7 +14,7 @@ The starve biases come from a stack at VBC that sinks about 250 nA from the VBP 
 
 VBC and VBM carry a 20 fF wire load inside the block, VBN and VBP 10 fF. VBM also carries the 3.75 pF capacitor.
 
-A reference check holds the rest of the block off while no current flows into IREF. Without a reference VBC sits within a few tens of millivolts of VSSA, every starve device of the delay line is off, and the taps drift until slice clocks stick high with their second-stage tails on. The check is sixteen CGU devices (w=0.15u l=0.13u) with their gates at VBC, which pull a check node down against a pull-up that needs no reference, a stack of eight PMOS devices (w=0.15u l=25u) with their gates at VSSA that carries 22 to 27 nA over the corners. While the reference is present the fingers hold the node near VSSA, and an inverter raises the block's internal enable. While the check fails, a minimum PMOS driven by the internal enable shorts the upper four levels of the stack. The node then stays close to VDDA against the fingers' leakage at ff_hot, and the check passes only once the fingers carry about twice the pull-up current. A minimum NMOS switch under the fingers, driven by BIAS_EN, opens the check's only current path while BIAS_EN is low and lets the pull-up return the check to its failing state. The check comes last in the netlist, so the devices above it keep their mismatch draws.
+A reference check holds the rest of the block off while no current flows into IREF. Without a reference VBC sits within a few tens of millivolts of VSSA, every starve device of the delay line is off, and the taps drift until slice clocks stick high with their second-stage tails on. The check is sixteen CGU devices (w=0.15u l=0.13u) with their gates at VBC, which pull a check node down against a pull-up that needs no reference, a stack of eight PMOS devices (w=0.15u l=25u) with their gates at VSSA that carries 22 to 27 nA over the corners. While the reference is present the fingers hold the node near VSSA, and a NOR gate of the check node and the inverted BIAS_EN raises the block's internal enable. BIAS_EN therefore holds the enable low by itself, whatever the check node does. While the check fails, a minimum PMOS driven by the internal enable shorts the upper four levels of the stack. The node then stays close to VDDA against the fingers' leakage at ff_hot, and the check passes only once the fingers carry about twice the pull-up current. A minimum NMOS switch under the fingers, driven by BIAS_EN, opens the check's only current path while BIAS_EN is low and lets the pull-up return the check node to VDDA. The check comes last in the netlist, so the devices above it keep their mismatch draws.
 
 The internal enable replaces BIAS_EN at every leg switch of the block and gates the slice clock. DECIDE enters the block at the VDDA level, passes through a NAND gate with the internal enable and an inverter, and leaves as DECIDE_GATED for the first tap of the delay line. Without a reference the delay line is therefore a plain inverter chain whose input is held low, and every slice clock stays low.
 
@@ -99,23 +99,23 @@ The check is judged by two benches of its own, run through benches/reference_che
 
 | Figure (schematic, `signoff sim benches/reference_check.toml reference_check reference_trip --corner tt,ss_cold,ff_hot`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Settling time after BIAS_EN rises | 11.8 ns | 12.8 ns | 11.6 ns |
-| Release time after BIAS_EN falls | 224 ns | 294 ns | 181 ns |
-| DECIDE to DECIDE_GATED, rising and falling | 0.09 and 0.21 ns | 0.22 and 0.23 ns | 0.05 and 0.14 ns |
+| Settling time after BIAS_EN rises | 12.7 ns | 13.7 ns | 11.9 ns |
+| Release time after BIAS_EN falls | 0.39 ns | 0.83 ns | 0.40 ns |
+| DECIDE to DECIDE_GATED, rising and falling | 0.14 and 0.17 ns | 0.28 and 0.31 ns | 0.09 and 0.11 ns |
 | IREF at which the check passes | 47 nA | 43 nA | 41 nA |
 | IREF at which the check drops out | 23 nA | 23 nA | 18 nA |
-| IREF open, highest internal enable | 1.3 mV | 1.3 mV | 1.8 mV |
+| IREF open, highest internal enable | 1.1 mV | 1.2 mV | 1.6 mV |
 | IREF open, lowest check node | 1193 mV | 1076 mV | 1031 mV |
-| IREF open, VDDA current of the block | 7.9 nA | 5.3 nA | 109 nA |
+| IREF open, VDDA current of the block | 7.9 nA | 5.2 nA | 111 nA |
 
-Over 32 mismatch samples at each corner (`signoff sim benches/reference_check.toml reference_check reference_trip --corner tt,ss_cold,ff_hot --samples 32 -j 1`, schematic), the check settled within 19.6, 25.3 and 16.9 ns and released within 258, 341 and 209 ns at tt, ss_cold and ff_hot. It passed at no more than 117, 157 and 72 nA of IREF. The logarithm of that current has a sigma of 0.34, 0.52 and 0.29, so a die five sigma out would pass at 277, 614 and 166 nA, well below the 2 uA reference. With IREF open the internal enable stayed below 2.6 mV and the check node above 816 mV in every sample. The block then drew at most 176 nA at ff_hot, where the fingers' leakage holds the node below VDDA and the inverter after it conducts a little. DECIDE_GATED followed DECIDE within 0.35 ns rising and 0.39 ns falling.
+Over 32 mismatch samples at each corner (`signoff sim benches/reference_check.toml reference_check reference_trip --corner tt,ss_cold,ff_hot --samples 32 -j 8`, schematic), the check settled within 20.2, 26.5 and 17.0 ns and released within 0.50, 0.97 and 0.54 ns at tt, ss_cold and ff_hot. It passed at no more than 112 nA of IREF at tt and 72 nA at ff_hot. At ss_cold one of the 32 sweeps (sample 22) failed its operating point with IREF at zero, so that corner's trip points are not recorded for this form of the gate. The figures with the inverter alone in place of the NOR gate were 157 nA at most at ss_cold, and a log sigma of 0.34, 0.52 and 0.29 for the passing current at the three corners, so a die five sigma out would pass at 277, 614 and 166 nA, well below the 2 uA reference. With IREF open the internal enable stayed below 2.2 mV and the check node above 816 mV in every sample. The block then drew at most 184 nA at ff_hot, where the fingers' leakage holds the node below VDDA and the gate after it conducts a little. DECIDE_GATED followed DECIDE within 0.31 ns rising and 0.32 ns falling.
 
-With the reference present the check adds only gate load to VBC and draws the pull-up current. `signoff sim signoff/mooring_id.toml bias_op delay_taps --corner tt,ss_cold,ff_hot -j 1` on the schematic reads the figures below against the same command on the block without the check. VBC moves by at most 0.02 mV and VBM at code 3 by at most 0.02 mV. `signoff sim signoff/mooring_id.toml margin_reference --corner tt --samples 8 -j 1` keeps every sample's draw and reads the same spread, 0.1427, with each sample's margin reference lower by about 0.02 %. `signoff sim signoff/mooring_id.toml slice_decide margin_in_place --corner tt -j 1` reads an in-place margin of 0.989 for slot 0 and 0.953 for slot 15 with a VBM droop of 2.32 mV, as the block without the check does.
+With the reference present the check adds only gate load to VBC and draws the pull-up current. `signoff sim signoff/mooring_id.toml bias_op delay_taps --corner tt,ss_cold,ff_hot` on the schematic reads the figures below against the same command on the block without the check. The static current and the disabled current come from the block with its NOR gate, and the other figures of the right-hand column from the same command on the block with an inverter in its place. VBC moves by at most 0.02 mV and VBM at code 3 by at most 0.02 mV. `signoff sim signoff/mooring_id.toml margin_reference --corner tt --samples 8 -j 1` keeps every sample's draw and reads the same spread, 0.1427, with each sample's margin reference lower by about 0.02 %. `signoff sim signoff/mooring_id.toml slice_decide margin_in_place --corner tt -j 1` reads an in-place margin of 0.989 for slot 0 and 0.953 for slot 15 with a VBM droop of 2.32 mV, as the block without the check does.
 
 | Figure (schematic) | Without the check, tt, ss_cold, ff_hot | With the check, tt, ss_cold, ff_hot |
 |---|---|---|
-| Total static current at code 3, IREF included (bias_static) | 3.433, 3.365, 3.408 uA | 3.464, 3.389, 3.463 uA |
-| VDDA current, BIAS_EN low | 8.9, 5.2, 88.4 nA | 12.6, 7.0, 112.5 nA |
+| Total static current at code 3, IREF included (bias_static) | 3.433, 3.365, 3.408 uA | 3.464, 3.389, 3.468 uA |
+| VDDA current, BIAS_EN low | 8.9, 5.2, 88.4 nA | 13.0, 7.3, 115.1 nA |
 | VBC settling | 6, 9, 12 ns | 18, 22, 21 ns |
 | VBN settling | 0.17, 0.14, 0.21 us | 0.18, 0.16, 0.22 us |
 | DECIDE to CK0 (delay_insertion) | 4.53, 5.36, 4.80 ns | 4.58, 5.33, 4.90 ns |
@@ -130,10 +130,10 @@ At ff_hot VBM is only 28 mV at code 0, below the drain voltage at which the marg
 
 The starve NMOS devices carry about 1.4 times the VBN diode current when their drains sit at mid-supply, for the same reason as the CGU devices.
 
-The VBM capacitor slows VBM after BIAS_EN rises, to at most 3.5 us at code 3 and 8.2 us at code 0 over the corners and the crossings. The controller spends four cycles settling the bias and eight on zero-margin decisions before the first decision that injects a margin, so VBM has 12 us. With BIAS_EN low the added copies of the unit legs leak into VBM, so the disabled VDDA current is 13 nA at tt and 112 nA at ff_hot with the reference check.
+The VBM capacitor slows VBM after BIAS_EN rises, to at most 3.5 us at code 3 and 8.2 us at code 0 over the corners and the crossings. The controller spends four cycles settling the bias and eight on zero-margin decisions before the first decision that injects a margin, so VBM has 12 us. With BIAS_EN low the added copies of the unit legs leak into VBM, so the disabled VDDA current is 13 nA at tt and 115 nA at ff_hot with the reference check.
 
 The stacked master and sink follow a replica finger less closely over the corners than the single devices of the first cut. Against the first cut on the same bench, the code-3 margin current moved by +1.2%, -2.2% and -2.8% at tt, ss_cold and ff_hot, and the starve NMOS current by +1.8%, -4.4% and -9.8%. The last tap of benches/delay_taps.sp moved from 73.2, 72.7 and 80.4 ns to 72.0, 75.2 and 89.2 ns. The gates of both stacks and of the reference check add to the load on IREF, so VBC now settles in 18 to 22 ns.
 
-The reference check holds its failing state only once VDDA has settled. While VDDA ramps, the pull-up stack charges the check node more slowly than the supply rises, so the internal enable follows the ramp, and a DECIDE pulse from the controller's undefined outputs then reaches the delay line as it did before the check. In a copy of the `top` deck ended at 12.2 us and run through `signoff sim` at tt with no mismatch (schematic), the internal enable fell about 0.35 us after VDDA reached 1.2 V, 5 us before BIAS_EN rose, and it rose again 11.4 ns after BIAS_EN.
+While VDDA ramps, the pull-up stack charges the check node more slowly than the supply rises, so with an inverter alone the internal enable followed the ramp and then fell through the keeper's loop once VDDA settled. That regeneration inside a long time step stopped a whole-circuit run, as the design failure notes record, and the NOR gate with BIAS_EN now holds the enable low through the ramp. A DECIDE pulse from the controller's undefined outputs during the ramp is stopped by the same gate.
 
 Once the check has passed it holds down to about 20 nA of IREF, and at ff_hot down to 2.5 nA in one of 32 samples, so a reference lost while BIAS_EN is high is found only at the next start.
