@@ -52,6 +52,11 @@ itypical3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_typi
 * It is set to 0.1 fC here, as in slice_screen.
 .option chgtol=1e-16
 
+* VBC now sits behind the bias block's output resistance with a few tens of femtofarads, a node about five times
+* faster than the 5 ns step limit, and the undamped trapezoidal rule rang on it until two of 32 runs at ss_cold ended
+* in a NaN iterate. The damped rule (xmu 0.4) ran both through at less cost than Gear integration or a 2 ns limit.
+.option xmu=0.4
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -109,7 +109,7 @@ Findings on the first cut
    * - 11
      - A ``top`` run took 41 to 46 CPU minutes and 3 of 10 stopped with a time step too small, and CI came within 10 minutes of its limit.
      - high
-     - Partly fixed. ``slice_screen`` and ``core_flips`` hold the bias block's outputs at the operating point of each draw, which cut them to 2,588 and 14,527 CPU seconds from 12,047 and 27,114, and ``top`` lost the kit buffers on Q and V, which cut a completed whole-circuit run to 2,603 to 2,922 s from 4,205 to 4,476 s. A stop is a Newton iterate that reaches NaN while a latch turns regenerative during a long step, and ngspice starts every shorter retry of the kit's compiled devices from that iterate. A charge tolerance of 0.1 fC lets the truncation error control cut the step ahead of each regeneration, and the screens keep it. Every whole-circuit setting tried that takes fewer points (``xtrtol`` 7 with or without a damped trapezoidal rule, reltol 1e-3, Gear integration) stopped more runs than the first cut's, some at tt, so ``top`` keeps the first-cut setting. In the sign-off run of the held-bias design three of the ten whole-circuit runs stopped, two at ss_cold and one with VDDD at 1.32 V, and they stay open. That run took 5,529 s on 8 cores and 42,721 CPU seconds, so the 30-minute budget is still not met.
+     - Partly fixed. ``slice_screen`` and ``core_flips`` hold the bias block's outputs at the operating point of each draw, which cut them to 2,588 and 14,527 CPU seconds from 12,047 and 27,114, and ``top`` lost the kit buffers on Q and V, which cut a completed whole-circuit run to 2,603 to 2,922 s from 4,205 to 4,476 s. A stop is a Newton iterate that reaches NaN while a latch turns regenerative during a long step, and ngspice starts every shorter retry of the kit's compiled devices from that iterate. A charge tolerance of 0.1 fC lets the truncation error control cut the step ahead of each regeneration, and the screens keep it. Every whole-circuit setting tried that takes fewer points (``xtrtol`` 7 with or without a damped trapezoidal rule, reltol 1e-3, Gear integration) stopped more runs than the first cut's, some at tt, so ``top`` keeps the first-cut setting. In the sign-off run of the held-bias design three of the ten whole-circuit runs stopped, two at ss_cold and one with VDDD at 1.32 V, and they stay open. That run took 5,529 s on 8 cores and 42,721 CPU seconds, so the 30-minute budget is still not met. Later, ``top`` and every whole-circuit fault deck took ``xtrtol`` 7 with the charge tolerance, which completed every whole-circuit run tried (the design failure notes, third round), and the split-supply decks were folded into the corners. The sign-off run of a fresh clone with the reference check then completed all six ``top`` runs in 2,769 to 2,958 CPU seconds each and took 4,652 s on 8 cores and 33,026 CPU seconds, still about twice the 30-minute budget.
      - the stop traced with ``set ngdebug`` and the step-control trials in the design failure notes, ``core_flips`` at every corner, and the CPU time of each bench in the CI log
 
 Findings on the corners and mismatch work
@@ -128,17 +128,17 @@ Findings on the corners and mismatch work
      - ``slice_screen`` and ``core_flips`` held VBC and VBM with 0 Ohm sources at the operating point of each draw, so four specification rows were judged with an ideal source in place of the bias block's output.
      - high
      - Each held source drives its node through the bias block's own small-signal output resistance at that draw, measured by a transfer-function analysis in the operating-point deck (18.3 to 19.2 kOhm on VBC and 61 to 99 kOhm on VBM at tt), with the route capacitance and, on VBM, the 3.75 pF capacitor. ``core_flips`` measures them again at typical.
-     - ``held_bias_agreement`` in CI: ``slice_screen_real_bias`` screens 16 draws at tt on the held sources and again on the bias block with the same noise, and counts the bits and masks that differ (at most one output in the 16 draws). Its first run (``signoff sim signoff/mooring_id.toml slice_screen_real_bias --corner tt --samples 16 -j 2``, schematic) found no difference in any bit, mask or decision. The held sources with the resistances gave the same bits and masks as the 0 Ohm sources on the same 16 draws.
+     - ``held_bias_agreement`` in CI: ``slice_screen_real_bias`` screens 16 draws at tt on the held sources and again on the bias block with the same noise, and counts the bits and masks that differ (at most one output in the 16 draws). Its first run (``signoff sim signoff/mooring_id.toml slice_screen_real_bias --corner tt --samples 16 -j 2``, schematic) found no difference in any bit, mask or decision. The held sources with the resistances gave the same bits and masks as the 0 Ohm sources on the same 16 draws. In the sign-off run of a fresh clone the row met with no difference in 16 draws. Two ``core_flips`` runs at ss_cold then stopped on the ringing of the trapezoidal rule at the held VBC, and ``core_flips`` takes the damped rule since (the design failure notes).
    * - 13
      - With IREF open the screen drew 81 to 82 uW, because every starve device of the delay line was off, the taps leaked until slice clocks stuck high, and each stuck slice held its second-stage tail on.
      - medium
      - A reference check in the bias block (sixteen CGU devices at VBC against a pull-up stack that needs no reference) holds the block's internal enable and the slice clock DECIDE low until current flows into IREF. It passes at 41 to 47 nA of IREF and draws 22 to 27 nA, and the bias block notes give its figures.
-     - ``top_iref_absent`` in CI (signoff/start_up.toml, whole circuit at tt, schematic): rows ``iref_absent_unmasked``, ``iref_absent_clocks_high`` and ``iref_absent_power`` (at most 20 uW). The power fell from 82.17 uW to 0.115 uW on the same deck without and with the check (``signoff sim benches/top_faults.toml top_iref_absent --corner tt --samples 0 -j 1``, when the deck still stood in that configuration).
+     - ``top_iref_absent`` in CI (signoff/start_up.toml, whole circuit at tt, schematic): rows ``iref_absent_unmasked``, ``iref_absent_clocks_high`` and ``iref_absent_power`` (at most 20 uW). The power fell from 82.17 uW to 0.115 uW on the same deck without and with the check (``signoff sim benches/top_faults.toml top_iref_absent --corner tt --samples 0 -j 1``, when the deck still stood in that configuration). The sign-off run of a fresh clone met all three rows, with MASK 0xFFFF, no slice clock high and 0.116 uW. A first form of the check, with an inverter in place of the NOR gate with BIAS_EN, held the enable high through the supply ramp and stopped a ``top`` run, as the design failure notes record.
    * - 14
      - ``margin_reference_spread`` read 0.226 at ss_cold on 32 samples against 0.25, within the sampling error of 32 draws, and it carries the replica's own mismatch, which cancels in the ratio that sets masking.
      - medium
      - The row runs on 128 samples, and a second row, ``margin_cgu_spread``, holds the spread of the margin over the die's own CGU current to at most 0.25. Both currents are read on mismatch-free copies of the slice's margin device and CGU device at the die's VBM and VBC.
-     - ``margin_reference``, 128 samples at every corner in CI. ``signoff sim signoff/mooring_id.toml margin_reference --samples 128 -j 2`` (schematic, before the reference check, which leaves every draw of the block as it was) read 0.133 to 0.218 for the spread against IREF and 0.072 to 0.138 against the die's CGU current.
+     - ``margin_reference``, 128 samples at every corner in CI. ``signoff sim signoff/mooring_id.toml margin_reference --samples 128 -j 2`` (schematic, before the reference check, which leaves every draw of the block as it was) read 0.133 to 0.218 for the spread against IREF and 0.072 to 0.138 against the die's CGU current. The sign-off run of a fresh clone read 0.173, 0.218 and 0.133 against IREF and 0.095, 0.138 and 0.071 against the CGU current at tt, ss_cold and ff_hot.
 
 VBM droop in place
 ------------------

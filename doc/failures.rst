@@ -462,10 +462,18 @@ The sign-off run before this round stopped both ``top`` runs at ss_cold and one 
      - 4
      - 1,931 to 2,117
      - all complete, 63 cycles
-   * - the same after the reference check (doc/equal_supplies.md)
+   * - the same with the first form of the reference check, an inverter in place of the NOR gate (doc/equal_supplies.md)
      - 4
      - 2,037 to 2,209
      - all complete, 63 cycles
+   * - the six ``top`` runs of the locked rows, with the NOR gate (``.ci/run`` on a fresh clone, beside the rest of the sign-off run)
+     - 6
+     - 2,769 to 2,958
+     - all complete, 63 cycles
+   * - ``top_abort`` and ``top_iref_absent`` at tt, no mismatch, with the NOR gate (the same run)
+     - 2
+     - 1,460 and 507
+     - both complete, every row met
    * - ``top_abort`` at tt, no mismatch, before the reference check (``signoff sim signoff/start_up.toml top_abort --corner tt -j 1``)
      - 1
      - 1,022
@@ -483,3 +491,34 @@ A reference check that followed the supply ramp
 The first form of the reference check made the internal enable with an inverter from the check node. In the sign-off run of that form, ``top`` at tt, sample 1, stopped with ``Timestep too small`` at 1.95 us, while VDDA was still ramping, after 23 CPU seconds. A copy of the run that saved the check's nodes showed the cause. With BIAS_EN low the fingers' switch is open, but the fingers had charged their common source to about 0.3 V, and the check node, pulled up by 25 nA through a stack that is nearly off at low VDDA, lagged the supply at 0.44 V with VDDA at 1.17 V. The inverter therefore held the internal enable high through most of the ramp, with the bias legs and the DECIDE gate open. As VDDA settled the enable began to fall, the keeper turned on and pulled up half of the stack, which lowered the enable further, and that loop regenerated inside a 5 ns step, the pattern that ends in a NaN iterate.
 
 The enable is now a NOR gate of the check node and the inverted BIAS_EN, so BIAS_EN low holds the enable low whatever the check node does, and the keeper's loop can close only while BIAS_EN is high. A copy of the ``top`` deck that stops at 4 us through an ngspice breakpoint, keeping the 70 us run's step sequence, stopped tt sample 1 at 1.95 us with the inverter and ran all six samples of the sign-off run past 4 us with the NOR gate (``signoff sim`` on that copy at tt, ss_cold and ff_hot, two samples each, schematic). With BIAS_EN falling, the enable now drops within 1 ns instead of about 0.2 us, and ``benches/reference_check.sp`` at ff_hot then stopped with a time step too small at that edge until it took the screens' charge tolerance of 0.1 fC.
+
+Ringing on the held VBC in the core screens
+-------------------------------------------
+
+Once the held sources drove VBC through the bias block's output resistance, the sign-off run on a fresh clone stopped ``core_flips`` at ss_cold, samples 13 and 24, with ``Timestep too small`` at node ``vbc``, at 10.5 us and 23.5 us, and ``core_flips`` and ``core_unmasked`` failed. The other 94 runs and all 256 ``slice_screen`` runs completed. VBC is now a node behind about 15 kOhm with some 60 fF at ss_cold, a time constant near 1 ns against the 5 ns step limit, and the undamped trapezoidal rule rings on such a node, as it did on the MP and MN switch gates of the screens. Copies of the two stopped screens were run again from the run folders of that sign-off run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting added to the bench's own (trapezoidal, 5 ns, chgtol 0.1 fC)
+     - Sample 13, CPU s
+     - Sample 24, CPU s
+     - Flips, both samples
+   * - none
+     - stopped at 10.5 us
+     - stopped at 23.5 us
+     -
+   * - 2 ns step limit
+     - 130
+     - 136
+     - 0
+   * - Gear integration
+     - 135
+     - 134
+     - 0
+   * - damped trapezoidal rule, ``xmu`` 0.4
+     - 109
+     - 118
+     - 0
+
+All three settings gave the same unmasked shares (1 and 0.75). ``core_flips`` takes the damped rule, the cheapest. With it, ``signoff sim signoff/mooring_id.toml core_flips --samples 32 -j 6`` ran all 96 runs of the locked rows through, with no flip and mean unmasked shares of 0.80, 0.80 and 0.73 at tt, ss_cold and ff_hot, in 71 to 120 CPU seconds a run and 8,907 s in all, against 8,994 s for the 96 runs of the sign-off run with the undamped rule.

@@ -36,33 +36,40 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-All figures below come from one whole `.ci/run` on a fresh clone of the project on 2026-12-26, which ran `signoff run` on signoff/mooring_id.toml and signoff/split_supplies.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 6,241 s on 8 cores, of which about the first 20 minutes shared the machine with other simulations, and 43,703 ngspice CPU seconds, which is within CI's 120-minute limit but well past the 30-minute budget, as the design failure notes and `signoff/pending` record. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw. Rows that the run could not judge stand in `signoff/pending` with their reasons.
+All figures below come from one whole `.ci/run` on a fresh clone of the project on 2026-12-26, which ran `signoff run` on signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 4,652 s on 8 cores and 33,026 ngspice CPU seconds, which is within CI's 120-minute limit and the project's 90 minutes but well past the 30-minute aim, as the design failure notes and `signoff/pending` record. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw, behind the block's own output resistance. Rows that the run could not judge stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | ID valid after trigger, typical | at most 150 cycles | 63 cycles | tt, 2 samples |
-| ID valid after trigger, every corner | at most 150 cycles | 63 cycles in the 4 runs at tt and ff_hot, both ss_cold runs stopped in ngspice | tt, ss_cold, ff_hot, 2 samples each |
-| ID valid, VDDA 1.32 V and VDDD 1.08 V | at most 150 cycles | 63 cycles | ff_hot, 2 samples |
-| ID valid, VDDA 1.08 V and VDDD 1.32 V | at most 150 cycles | 63 cycles in sample 1, sample 2 stopped in ngspice | ss_cold, 2 samples |
-| screen power | at most 20 uW | 9.05 to 10.64 uW | tt, 2 samples |
+| ID valid after trigger, every corner | at most 150 cycles | 63 cycles in all 6 runs | tt, ss_cold, ff_hot, 2 samples each |
+| screen power | at most 20 uW | 9.08 and 12.10 uW | tt, 2 samples |
 | ones fraction | 0.40 to 0.60 | 0.555 | tt, 256 samples |
 | masked fraction | at most 0.25 | 0.203 | tt, 256 samples |
-| core flips | 0 bits | 0 in every run | tt, ss_cold, ff_hot, 32 samples each |
-| bits unmasked at typical and at the corner | mean at least 0.5 | 0.80 at tt, 0.80 at ss_cold, 0.73 at ff_hot | tt, ss_cold, ff_hot, 32 samples each |
-| effective margin ratio | 0.8 to 1.25 | 0.914 to 0.984 | every corner |
+| core flips | 0 bits | 0 in the 94 runs that completed, 2 runs at ss_cold stopped in ngspice (see below) | tt, ss_cold, ff_hot, 32 samples each |
+| bits unmasked at typical and at the corner | mean at least 0.5 | 0.80 at tt, 0.79 at ss_cold (30 runs), 0.73 at ff_hot | tt, ss_cold, ff_hot, 32 samples each |
+| held screens against the bias block | at most 1 differing bit or mask in 16 draws | none differs | tt, 16 samples |
+| effective margin ratio | 0.8 to 1.25 | 0.914 to 1.008 | every corner |
 | zero-margin flip point | within 6.7 nA | -0.84 to 1.08 nA | every corner |
 | effective margin in place, slot 0 | 0.8 to 1.25 | 0.966 to 1.016 | every corner, each margin |
-| effective margin in place, slot 15 | 0.8 to 1.25 | 0.928 to 0.979 | every corner, each margin |
-| spread of the margin reference (sigma over mean) | at most 0.25 | 0.181, 0.226 and 0.140 | tt, ss_cold, ff_hot, 32 samples each |
-| last tap delay | at most 200 ns | 72.0 to 89.3 ns | every corner and both split supplies |
-| last tap delay under mismatch | at most 200 ns | 55.5 to 152.2 ns | tt, ss_cold, ff_hot, 32 samples each |
-| first tap delay | at least 1 ns | 4.53 to 5.44 ns | every corner |
-| bias static current | at most 4 uA | 3.36 to 3.43 uA | every corner |
+| effective margin in place, slot 15 | 0.8 to 1.25 | 0.927 to 0.979 | every corner, each margin |
+| spread of the margin reference against IREF (sigma over mean) | at most 0.25 | 0.173, 0.218 and 0.133 | tt, ss_cold, ff_hot, 128 samples each |
+| spread of the margin against the die's CGU current (sigma over mean) | at most 0.25 | 0.095, 0.138 and 0.071 | tt, ss_cold, ff_hot, 128 samples each |
+| last tap delay | at most 200 ns | 72.1 to 89.3 ns, and 75.3 ns at ss_cold with VDDD 1.08 V | every corner |
+| last tap delay under mismatch | at most 200 ns | 52.6 to 160.5 ns | tt, ss_cold, ff_hot, 32 samples each |
+| first tap delay | at least 1 ns | 4.58 to 5.33 ns, and 4.82 ns at ff_hot with VDDD 1.32 V | every corner |
+| bias static current | at most 4 uA | 3.39 to 3.47 uA | every corner |
 | latch offset sigma over pair difference sigma (goal) | at most 0.05 | 0.011, 0.009 and 0.015 | tt, ss_cold, ff_hot, 32 samples each |
+| IREF open: bits left unmasked | 0 | 0 (MASK 0xFFFF) | tt, no mismatch |
+| IREF open: slice clocks high during the screen | 0 | 0 | tt, no mismatch |
+| IREF open: analog power during the screen | at most 20 uW | 0.116 uW | tt, no mismatch |
+| abort in the plus phase: slice clocks high afterwards | 0 | 0 | tt, no mismatch |
+| abort in the plus phase: idle VDDA current | at most 100 nA | 86.0 nA | tt, no mismatch |
 
-The same run printed a VBM droop of 2.3, 1.8 and 3.0 mV during one decision of all sixteen slices at tt, ss_cold and ff_hot, and a latch offset sigma of 2.45, 2.31 and 3.01 nA against a pair difference sigma of 224, 247 and 206 nA. The planted fault `margin_drain_switch` failed `decide_margin`, as it should. One die's ID follows it across corners: sample 1 reads ID 54709 with MASK 8194 at tt, at ff_hot and with VDDA at 1.32 V, and ID 54711 with MASK 8192 with VDDA at 1.08 V and VDDD at 1.32 V, where bit 1, masked elsewhere, reads 1.
+The same run printed a latch offset sigma of 2.45, 2.31 and 3.01 nA against a pair difference sigma of 224, 247 and 206 nA at tt, ss_cold and ff_hot. The planted fault `margin_drain_switch` failed `decide_margin`, as it should. One die's ID follows it across corners: sample 1 reads ID 0x0A9B with MASK 0x2404 at tt and ff_hot and MASK 0x0400 at ss_cold, and sample 2 reads ID 0x6047 with MASK 0x0C80 at tt and ss_cold and MASK 0x1C80 at ff_hot. The reference check added to the bias block comes ahead of the four cores in the netlist, so these samples draw other dies than the samples of earlier runs.
 
-Outside CI, `make top-faults` runs the whole circuit at tt through an abort and restart and through a screen with IREF open, two samples each, on the schematic. Its last run, recorded in doc/top_faults.md, kept every slice clock low after the abort, drew 76 nA idle, restarted to the undisturbed ID and MASK in 63 cycles, and masked all 16 bits with IREF open, where the macro drew 81 to 82 uW during the screen.
+In that run `core_flips` stopped at ss_cold samples 13 and 24 with a time step too small at node `vbc`, so `core_flips` and `core_unmasked` failed it. The held VBC had just gained the bias block's output resistance, and the undamped trapezoidal rule rang on that fast node. The bench now takes the damped rule (`xmu` 0.4). With it, `signoff sim signoff/mooring_id.toml core_flips --samples 32 -j 6` ran all 96 runs of the rows through with no flip and unmasked shares of 0.80, 0.80 and 0.73 at tt, ss_cold and ff_hot, in 8,907 CPU seconds (71 to 120 s a run, schematic). Nothing else that CI executes has changed since the sign-off run, but the whole `.ci/run` has not been repeated with that change.
+
+Outside CI, `make equal-supplies` runs the whole circuit at the two equal-supply ends and `make top-faults` runs an abort and restart beside the undisturbed screen. doc/equal_supplies.md and doc/crossings.md hold runs made before the reference check's enable became a NOR gate with BIAS_EN, and doc/top_faults.md a run of the earlier restart deck before the check existed. `signoff/pending` lists the three records to renew.
 
 ## Sign-off
 
