@@ -69,7 +69,7 @@ The same run printed a latch offset sigma of 2.45, 2.31 and 3.01 nA against a pa
 
 In that run `core_flips` stopped at ss_cold samples 13 and 24 with a time step too small at node `vbc`, so `core_flips` and `core_unmasked` failed it. The held VBC had just gained the bias block's output resistance, and the undamped trapezoidal rule rang on that fast node. The bench now takes the damped rule (`xmu` 0.4). With it, `signoff sim signoff/mooring_id.toml core_flips --samples 32 -j 6` ran all 96 runs of the rows through with no flip and unmasked shares of 0.80, 0.80 and 0.73 at tt, ss_cold and ff_hot, in 8,907 CPU seconds (71 to 120 s a run, schematic). Nothing else that CI executes has changed since the sign-off run, but the whole `.ci/run` has not been repeated with that change.
 
-Outside CI, `make equal-supplies` runs the whole circuit at the two equal-supply ends and `make top-faults` runs an abort and restart beside the undisturbed screen. doc/equal_supplies.md and doc/crossings.md hold runs made before the reference check's enable became a NOR gate with BIAS_EN, and doc/top_faults.md a run of the earlier restart deck before the check existed. `signoff/pending` lists the three records to renew.
+Outside CI, `make equal-supplies` runs the whole circuit at the two equal-supply ends and `make top-faults` runs an abort and restart beside the undisturbed screen. doc/crossings.md holds a `make crossings` run of the final netlist, in which every row was met at all eight crossings. doc/equal_supplies.md holds a run made before the reference check's enable became a NOR gate with BIAS_EN, and doc/top_faults.md a run of the earlier restart deck before the check existed. `signoff/pending` lists those two records to renew.
 
 ## Sign-off
 
