@@ -1,17 +1,25 @@
 .subckt latch CK CKB DP DN Q V VDDA VSSA
 
 * integration node precharge
-XPDP DP CK VDDA VDDA sg13_lv_pmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.49 um2, 25 times the pair
-XPDN DN CK VDDA VDDA sg13_lv_pmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ equal to XPDP
+XPDP1 DP CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ one of two fingers interleaved with XPDN, 0.49 um2 in all, 25 times the pair
+XPDP2 DP CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ second finger of XPDP
+XPDN1 DN CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XPDP1
+XPDN2 DN CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XPDP2
 
 * second stage
 XPT T CKB VDDA VDDA sg13_lv_pmos w=0.3u l=1.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ tail held under 3 uA by its length
-XNIA OA DP VSSA VSSA sg13_lv_nmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.49 um2 input, offset near 1 % of I_C
-XNIB OB DN VSSA VSSA sg13_lv_nmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ equal to XNIA
-XPA OA OB T VDDA sg13_lv_pmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.49 um2 cross-coupled pair
-XPB OB OA T VDDA sg13_lv_pmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ equal to XPA
-XNA OA OB VSSA VSSA sg13_lv_nmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.49 um2 cross-coupled pair
-XNB OB OA VSSA VSSA sg13_lv_nmos w=0.7u l=0.7u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ equal to XNA
+XNIA1 OA DP VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ one of two fingers interleaved with XNIB, 0.49 um2 input, offset near 1 % of I_C
+XNIA2 OA DP VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ second finger of XNIA
+XNIB1 OB DN VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XNIA1
+XNIB2 OB DN VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XNIA2
+XPXA1 OA OB T VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ one of two fingers interleaved with XPXB, 0.49 um2 cross-coupled pair
+XPXA2 OA OB T VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ second finger of XPXA
+XPXB1 OB OA T VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XPXA1
+XPXB2 OB OA T VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XPXA2
+XNXA1 OA OB VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ one of two fingers interleaved with XNXB, 0.49 um2 cross-coupled pair
+XNXA2 OA OB VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ second finger of XNXA
+XNXB1 OB OA VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XNXA1
+XNXB2 OB OA VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XNXA2
 
 * set-reset latch, OA sets Q
 XPQ1 QX OB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ logic, minimum length
