@@ -180,6 +180,23 @@ def test_space_beside_wide_line_on_every_side(tmp_path, layer, width, run, space
         assert out.count(f" on {layer} ") == 4
 
 
+EDGES = [
+    ("Metal1", 0.4, 1.0, 0.21, 0), ("Metal1", 0.4, 1.001, 0.21, 1), ("Metal1", 0.301, 1.2, 0.21, 1),
+    ("Metal4", 0.4, 1.0, 0.23, 0), ("Metal4", 0.391, 1.2, 0.23, 1),
+    ("Metal3", 10.1, 10.0, 0.59, 0), ("Metal3", 10.1, 10.001, 0.59, 1), ("Metal3", 10.001, 10.2, 0.59, 1),
+    ("TopMetal2", 5.1, 50.0, 4.9, 0), ("TopMetal2", 5.1, 50.001, 4.9, 1), ("TopMetal2", 5.001, 50.5, 4.9, 1),
+]
+
+
+@pytest.mark.parametrize("layer, width, run, space, violations", EDGES,
+                         ids=[f"{edge[0]}-w{edge[1]}-run{edge[2]}" for edge in EDGES])
+def test_limits_of_width_and_run_are_exclusive(tmp_path, layer, width, run, space, violations):
+    drawing = Drawing()
+    beside(drawing, layer, width, run, space, 2.0 if layer == "TopMetal2" else 0.2)
+    counts, _ = measure(drawing.write(tmp_path))
+    assert counts["wide_metal_spacing_violations"] == violations
+
+
 def test_violation_is_placed_in_the_gap(tmp_path):
     drawing = Drawing()
     beside(drawing, "Metal1", 0.4, 1.2, 0.21, 0.2)
