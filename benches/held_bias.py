@@ -24,9 +24,21 @@ def deck(title, body, *includes):
 
 
 def body(bench):
-    """The bench file with each include made absolute."""
-    return re.sub(r"^\.include (\S+)$", lambda match: f".include {BENCHES / match.group(1)}",
+    """The bench file with each include made absolute, and the inner nodes of the core in the drawn form."""
+    text = re.sub(r"^\.include (\S+)$", lambda match: f".include {BENCHES / match.group(1)}",
                   (BENCHES / f"{bench}.sp").read_text(), flags=re.M)
+    return drawn_nodes(text)
+
+
+def drawn_nodes(text):
+    """The node xcore.xs0.dp of the schematic is xcore.xs0_dp in the extracted core, where the slices are flat.
+
+    signoff renames such nodes in a plain deck but not in the decks that a command writes, and a current source on
+    a node that no longer exists would only make a new one, so the names are changed here in the same way."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if not re.search(r"^\.subckt core4\b(?:(?!^\.ends).)*\bxs0_dp\b", netlist, re.I | re.M | re.S):
+        return text
+    return re.sub(r"(?i)(?<![\w.])(xcore\.)((?:x\w*\.)+)", lambda match: match[1] + match[2].replace(".", "_"), text)
 
 
 def operating_point_deck(bench, folder):

@@ -67,8 +67,10 @@ xwv14 v14 0 cparasitic c=5f
 xwv15 v15 0 cparasitic c=5f
 
 * known imbalance on slots 0 and 15 through the zero-margin decision, set to the injected current before the run
-iimbalance0 xanalog.xcore0.xs0.dp 0 pwl(0 0 0.05u 0 0.051u 0 0.8u 0 0.801u 0)
-iimbalance15 xanalog.xcore3.xs3.dp 0 pwl(0 0 0.05u 0 0.051u 0 0.8u 0 0.801u 0)
+* The inner nodes are named as in the extracted core, whose slices are flat (xs0_dp). signoff renames only the nodes
+* of a drawn cell that the deck places itself, and here the cores sit inside the analog top.
+iimbalance0 xanalog.xcore0.xs0_dp 0 pwl(0 0 0.05u 0 0.051u 0 0.8u 0 0.801u 0)
+iimbalance15 xanalog.xcore3.xs3_dp 0 pwl(0 0 0.05u 0 0.051u 0 0.8u 0 0.801u 0)
 
 * copy of a margin leg, drain at the middle of a decision, to read the injected current
 * Its gate follows VBM through a unity buffer so that the probe adds no load to the net it measures.
@@ -94,7 +96,7 @@ alter @iimbalance0[pwl] = [ 0 0 0.05u 0 0.051u $reference_text 0.8u $reference_t
 alter @iimbalance15[pwl] = [ 0 0 0.05u 0 0.051u $reference_text 0.8u $reference_text 0.801u 0 ]
 
 * The margin is read from DP and DN, so the step is held to slice_decide's 2 ns.
-save xanalog.vbm xanalog.xcore0.xs0.dp xanalog.xcore0.xs0.dn xanalog.xcore3.xs3.dp xanalog.xcore3.xs3.dn xanalog.xcore0.xs0.xlatch.oa xanalog.xcore3.xs3.xlatch.oa
+save xanalog.vbm xanalog.xcore0.xs0_dp xanalog.xcore0.xs0_dn xanalog.xcore3.xs3_dp xanalog.xcore3.xs3_dn xanalog.xcore0.xs0_xlatch_oa xanalog.xcore3.xs3_xlatch_oa
 tran 2n 2.4u 0 2n
 shell sh $ROOT/benches/cpu_time.sh
 
@@ -118,12 +120,12 @@ let vbm_overshoot_mv = (vbm_high - vbm_settled) * 1e3
 * so the known imbalance of the zero-margin decision scales it into a current, and each margin reads as the
 * shift of the flip point that slice_decide finds by bisection.
 let onset = 0.05 * supply
-let mean0 = (v(xanalog.xcore0.xs0.dp) + v(xanalog.xcore0.xs0.dn)) / 2
-let split0 = v(xanalog.xcore0.xs0.dn) - v(xanalog.xcore0.xs0.dp)
-let mean15 = (v(xanalog.xcore3.xs3.dp) + v(xanalog.xcore3.xs3.dn)) / 2
-let split15 = v(xanalog.xcore3.xs3.dn) - v(xanalog.xcore3.xs3.dp)
-meas tran onset0 when v(xanalog.xcore0.xs0.xlatch.oa)=$&onset rise=1 from=0.1u to=0.6u
-meas tran onset15 when v(xanalog.xcore3.xs3.xlatch.oa)=$&onset rise=1 from=0.1u to=0.6u
+let mean0 = (v(xanalog.xcore0.xs0_dp) + v(xanalog.xcore0.xs0_dn)) / 2
+let split0 = v(xanalog.xcore0.xs0_dn) - v(xanalog.xcore0.xs0_dp)
+let mean15 = (v(xanalog.xcore3.xs3_dp) + v(xanalog.xcore3.xs3_dn)) / 2
+let split15 = v(xanalog.xcore3.xs3_dn) - v(xanalog.xcore3.xs3_dp)
+meas tran onset0 when v(xanalog.xcore0.xs0_xlatch_oa)=$&onset rise=1 from=0.1u to=0.6u
+meas tran onset15 when v(xanalog.xcore3.xs3_xlatch_oa)=$&onset rise=1 from=0.1u to=0.6u
 meas tran level0 find mean0 at=$&onset0
 meas tran level15 find mean15 at=$&onset15
 meas tran read_zero0 when mean0=$&level0 fall=1 from=0.1u to=0.6u

@@ -6,10 +6,4 @@ XS1 CK1 MP MN VBC VBM Q1 V1 VDDA VSSA slice
 XS2 CK2 MP MN VBC VBM Q2 V2 VDDA VSSA slice
 XS3 CK3 MP MN VBC VBM Q3 V3 VDDA VSSA slice
 
-* shared rails across the four slices
-XWMP MP VSSA cparasitic c=3f
-XWMN MN VSSA cparasitic c=3f
-XWVBC VBC VSSA cparasitic c=3f
-XWVBM VBM VSSA cparasitic c=3f
-
 .ends core4

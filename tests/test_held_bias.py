@@ -11,7 +11,22 @@ BENCHES = ("slice_screen", "core_flips")
 def held_bias(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE)
     return generator("held_bias")
+
+
+SCHEMATIC_CORE = """.subckt core4 CK0 MP VSSA
+XS0 CK0 MP DP VSSA slice
+.ends core4
+"""
+
+DRAWN_CORE = """.subckt core4 CK0 MP VSSA
+X12 xs0_dp CK0 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u
+.ends core4
+.subckt other A
+X1 xs0_dp A A A sg13_lv_nmos w=0.15u l=0.13u
+.ends other
+"""
 
 
 def devices(text):
@@ -96,3 +111,21 @@ def test_held_noise_is_read_once(held_bias):
     for log in ("", "noise_na = 1.2\nnoise_na = 1.3\n", "noise_na = 0\n"):
         with pytest.raises(held_bias.SimulationError):
             held_bias.held_noise(log)
+
+
+def test_core_nodes_keep_the_schematic_form_on_the_schematic(held_bias):
+    text = held_bias.body("core_flips")
+    assert "xcore.xs0.dp 0" in text
+    assert "xcore.xs0_dp" not in text
+
+
+def test_core_nodes_take_the_drawn_form_on_the_extracted_core(held_bias, tmp_path):
+    (tmp_path / "cells.spice").write_text(DRAWN_CORE)
+    text = held_bias.body("core_flips")
+    assert "xcore.xs0_dp 0" in text
+    assert "xcore.xs0.dp" not in text
+
+
+def test_a_flat_node_outside_the_core_does_not_count_as_drawn(held_bias, tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE + DRAWN_CORE.split(".ends core4\n")[1])
+    assert "xcore.xs0.dp 0" in held_bias.body("core_flips")
