@@ -3,10 +3,13 @@ SHELL := /bin/bash
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl generated test unit controller signoff crossings equal-supplies top-faults clean
+.PHONY: all rtl generated test unit controller layout picture signoff crossings equal-supplies top-faults clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
@@ -34,8 +37,25 @@ build/rtl/controller_smoke: rtl/controller.sv tests/cases/controller_smoke_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# core4 layout
+# LVS can't match the ideal wire loads of the schematics, so it reads copies of them without those lines.
+LVS_SCHEMATICS := $(addprefix build/lvs/,core4.spice slice.spice cgu.spice margin.spice latch.spice)
+
+layout: build/gds/core4.gds $(LVS_SCHEMATICS)
+
+build/gds/core4.gds: layout/core4.py
+	mkdir -p build/gds
+	$(KLAYOUT) layout/core4.py $@
+
+build/lvs/%.spice: circuits/%.spice
+	mkdir -p build/lvs
+	grep -vi ' cparasitic ' $< > $@
+
+picture: build/gds/core4.gds
+	$(KLAYOUT) layout/core4.py build/gds/core4.gds doc/core4_layout.png
+
 # The configurations run side by side, and each log is printed whole once all have ended.
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p build; pids=""; \
 	for config in $(CONFIGURATIONS); do \
 		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
