@@ -34,7 +34,8 @@ WIRE = 0.2
 STUB = 0.21
 CUT = 0.19
 END = 0.145
-GAP = 0.45
+GAP = 0.3
+TAP_GAP = 0.5
 
 # Each row is drawn from its outer end to the axis of the slice, with the device on the axis, and the other half is
 # its mirror image with the two sides' nets swapped, so that DP and DN, OA and OB and the pairs around them see the
@@ -57,12 +58,12 @@ NMOS_HALF = [
     PTAP,
     ("XNXA1", "nmos", 0.35, 0.7, ["OA", "VSSA"], ["OB"]),
     ("XNXB1", "nmos", 0.35, 0.7, ["VSSA", "OB"], ["OA"]),
+    PTAP,
+    ("XSW", "nmos", 0.5, 0.13, ["VSSA", "S"], ["CK"]),
+    ("XSP", "nmos", 0.15, 0.13, ["S", "SP"], ["MP"]),
+    ("XMP", "nmos", 0.3, 2.0, ["SP", "DP"], ["VBM"]),
     ("XNIA1", "nmos", 0.35, 0.7, ["OA", "VSSA"], ["DP"]),
     ("XNIB1", "nmos", 0.35, 0.7, ["VSSA", "OB"], ["DN"]),
-    PTAP,
-    ("XMP", "nmos", 0.3, 2.0, ["DP", "SP"], ["VBM"]),
-    ("XSP", "nmos", 0.15, 0.13, ["SP", "S"], ["MP"]),
-    ("XSW", "nmos", 0.5, 0.13, ["VSSA", "S"], ["CK"]),
     # own-diffusion dummy, gate, source, drain and body on VSSA, so that LVS drops it as shorted
     ("dummy", "nmos", 0.15, 0.13, ["VSSA", "VSSA"], ["VSSA"]),
 ]
@@ -77,15 +78,19 @@ PMOS_HALF = [
     ("XPQ2", "pmos", 0.3, 0.13, ["Q", "QX"], ["QB"]),
     ("XPV1", "pmos", 0.3, 0.13, ["VX", "VDDA"], ["OA"]),
     NTAP,
-    ("XPDP1", "pmos", 0.35, 0.7, ["DP", "VDDA"], ["CK"]),
-    ("XPDN1", "pmos", 0.35, 0.7, ["VDDA", "DN"], ["CK"]),
     ("XPXA1", "pmos", 0.35, 0.7, ["OA", "T"], ["OB"]),
     ("XPXB1", "pmos", 0.35, 0.7, ["T", "OB"], ["OA"]),
+    ("XPDP1", "pmos", 0.35, 0.7, ["VDDA", "DP"], ["CK"]),
+    ("XPDN1", "pmos", 0.35, 0.7, ["DN", "VDDA"], ["CK"]),
 ]
 PMOS_AXIS = ("XPT", "pmos", 0.3, 1.6, ["VDDA", "T", "VDDA"], ["CKB", "CKB"])
 PMOS_ENDS = {"XPV1": ("XPV2", "pmos", 0.3, 0.13, ["VX", "VB"], ["OB"])}
 
 SHARED = ["VSSA", "VDDA", "VBC", "VBM", "MP", "MN"]
+SHIELDED = ["DP", "OA"]
+# The net of a pair on the track nearer the devices has the shorter stubs, so the order alternates by channel
+# (NMOS diffusion, NMOS gate, PMOS gate, PMOS diffusion).
+FLIPPED = [[], ["DP", "OA"], [], ["DP", "OA"]]
 PORTS = ["CK", "Q", "V"]
 CORE_PORTS = "CK0 CK1 CK2 CK3 MP MN VBC VBM Q0 Q1 Q2 Q3 V0 V1 V2 V3 VDDA VSSA".split()
 
@@ -154,7 +159,8 @@ def put(cell, device, x, upward):
     metal = boxes(pcell_cell, METAL1)
     if kind.endswith("tap1"):
         metal = metal[:1]
-    terminals = [(net, shift + (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, "diffusion") for net, pad in zip(pads, metal)]
+    terminals = [(net, shift + (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, "diffusion")
+                 for net, pad in zip(pads, metal)]
     for net, gate in zip(gates, boxes(pcell_cell, POLY)):
         terminals.append((net, *gate_contact(cell, shift, gate, top, upward), "gate"))
     return terminals
@@ -166,18 +172,21 @@ def draw_row(name, half, axis, ends, upward):
     width = extent(axis)
     terminals = put(cell, axis, -width / 2, upward)
     placed = [(axis[1], -width / 2, width / 2)]
-    edge = -width / 2 - GAP
+    edge = -width / 2
+    previous = axis
     for device in reversed(half):
+        edge -= TAP_GAP if "tap" in (device[0], previous[0]) else GAP
         size = extent(device)
         terminals += put(cell, device, edge - size, upward)
         other = ends.get(device[0], mirrored(device))
         terminals += put(cell, other, -edge, upward)
         placed += [(device[1], edge - size, edge), (other[1], -edge, -edge + size)]
-        edge -= size + GAP
+        edge -= size
+        previous = device
 
     # one well over the row, and one implant over each run of PMOS devices between the well ties
     if not upward:
-        box(cell, NWELL, edge + GAP - 0.31, -0.31, -edge - GAP + 0.31, 1.24)
+        box(cell, NWELL, edge - 0.31, -0.31, -edge + 0.31, 1.24)
         run = None
         for kind, left, right in sorted(placed, key=lambda item: item[1]) + [("ntap1", 0, 0)]:
             if kind == "pmos":
@@ -213,10 +222,6 @@ def spans_of(terminals, trunks, kinds):
         if kinds[net] == "axis":
             reach = max(-low, high, 0.3)
             spans[net] = (-reach, reach)
-        elif kinds[net] == "pair":
-            partner = spans.get(swapped(net), (low, high))
-            reach = max(-low, high, -partner[0], partner[1])
-            spans[net] = (-reach, reach)
     return spans
 
 
@@ -242,16 +247,18 @@ def pack(spans, kinds):
     return tracks, len(ends)
 
 
-def plan(terminals, trunks, kinds, shield):
+def plan(terminals, trunks, kinds, shield, flipped):
     """Order the tracks of a channel: the supply, then each pair between two supply tracks, then the rest."""
     spans = spans_of(terminals, trunks, kinds)
-    pairs = sorted({min(net, swapped(net)) for net in spans if kinds[net] == "pair"})
-    reach = max([spans[net][1] for net in spans if kinds[net] == "pair"] + [abs(x) for x in trunks[shield]])
-    if shield in spans:
-        reach = max(reach, spans[shield][1])
-    rows = [[(shield, -reach, reach)]]
+    pairs = [net for net in SHIELDED if net in spans]
+    reach = max([max(-spans[net][0], spans[net][1]) for net in pairs] + [trunks[shield][1]])
+    supply = max(reach, spans[shield][1]) if shield in spans else reach
+    rows = [[(shield, -supply, supply)]]
     for first in pairs:
-        rows += [[(first, *spans[first])], [(swapped(first), *spans[swapped(first)])], [(shield, -reach, reach)]]
+        near, far = (swapped(first), first) if first in flipped else (first, swapped(first))
+        rows += [[(near, *spans[near])], [(far, *spans[far])], [(shield, -reach, reach)]]
+    crossing = [net for net in sorted(spans) if kinds[net] == "pair" and net not in pairs + [swapped(n) for n in pairs]]
+    rows += [[(net, *spans[net])] for net in crossing]
     rest = {net: span for net, span in spans.items() if kinds[net] != "pair" and net != shield}
     tracks, count = pack(rest, kinds)
     rows += [[] for _ in range(count)]
@@ -260,10 +267,10 @@ def plan(terminals, trunks, kinds, shield):
     return rows
 
 
-def channel(cell, terminals, trunks, kinds, shield, row_y, start, step):
+def channel(cell, terminals, trunks, kinds, shield, flipped, row_y, start, step):
     """Draw one channel of Metal2 tracks with the Metal1 stubs to them, and return each net's heights."""
     levels = {}
-    for index, row in enumerate(plan(terminals, trunks, kinds, shield)):
+    for index, row in enumerate(plan(terminals, trunks, kinds, shield, flipped)):
         y = start + step * index
         for net, low, high in row:
             if kinds.get(net) in (-1, 1) and high - low < 0.6:
@@ -291,20 +298,25 @@ def draw_slice():
     }
     kinds = sides_of(nmos + pmos)
 
-    # Metal3 trunk columns in mirrored pairs, a side's net and its partner or an axis net on both
+    # Metal3 trunk columns in mirrored pairs, a side's net and its partner or an axis net on both.
+    # The supplies take the innermost columns, where the pairs' shield tracks can reach them, and the shielded
+    # pairs the next ones, each with an empty column on either side.
     distances = {}
     for net, x, _, _ in nmos + pmos:
         distances.setdefault(net, []).append(abs(x))
     spread = {net: sum(any(t[0] == net for t in group) for group in groups.values()) for net in kinds}
-    needed = [net for net in SHARED + PORTS + sorted(kinds) if spread[net] > 1 or net in SHARED + PORTS]
+    order = SHARED[:2] + SHIELDED + SHARED + PORTS + sorted(kinds)
+    needed = [net for net in order if spread[net] > 1 or net in SHARED + PORTS]
     free = [0.4 + PITCH * index for index in range(80)]
     trunks = {}
     for net in dict.fromkeys(needed):
         if net in trunks:
             continue
         near = distances[net] + distances.get(swapped(net), [])
-        column = min(free, key=lambda x: abs(x - sum(near) / len(near)))
+        column = free[0] if net in SHARED[:2] + SHIELDED else min(free, key=lambda x: abs(x - sum(near) / len(near)))
         free.remove(column)
+        if net in SHIELDED:
+            free = [x for x in free if abs(x - column) > PITCH * 1.5]
         if kinds[net] == "axis":
             trunks[net] = [-column, column]
         else:
@@ -314,14 +326,17 @@ def draw_slice():
     # rows and channels, from the bottom
     cell.insert(db.DCellInstArray(nmos_row.cell_index(), db.DTrans(0, 0)))
     levels = {}
-    channels = [channel(cell, groups["nmos_diffusion"], trunks, kinds, "VSSA", 0, -0.6, -PITCH)]
+    channels = [channel(cell, groups["nmos_diffusion"], trunks, kinds, "VSSA", FLIPPED[0], 0, -0.6, -PITCH)]
     gate_start = max(t[2] for t in groups["nmos_gate"]) + 0.45
-    channels.append(channel(cell, groups["nmos_gate"], trunks, kinds, "VSSA", 0, gate_start, PITCH))
-    gate_tracks = len(plan(groups["nmos_gate"], trunks, kinds, "VSSA")) + len(plan(groups["pmos_gate"], trunks, kinds, "VDDA"))
+    channels.append(channel(cell, groups["nmos_gate"], trunks, kinds, "VSSA", FLIPPED[1], 0, gate_start, PITCH))
+    gate_tracks = sum(len(plan(groups[group], trunks, kinds, shield, []))
+                      for group, shield in (("nmos_gate", "VSSA"), ("pmos_gate", "VDDA")))
     pmos_y = gate_start + PITCH * gate_tracks + 0.85
     cell.insert(db.DCellInstArray(pmos_row.cell_index(), db.DTrans(0, pmos_y)))
-    channels.append(channel(cell, groups["pmos_gate"], trunks, kinds, "VDDA", pmos_y, pmos_y - 0.75, -PITCH))
-    channels.append(channel(cell, groups["pmos_diffusion"], trunks, kinds, "VDDA", pmos_y, pmos_y + 1.45, PITCH))
+    channels.append(channel(cell, groups["pmos_gate"], trunks, kinds, "VDDA", FLIPPED[2], pmos_y, pmos_y - 0.75,
+                            -PITCH))
+    channels.append(channel(cell, groups["pmos_diffusion"], trunks, kinds, "VDDA", FLIPPED[3], pmos_y, pmos_y + 1.45,
+                            PITCH))
     for found in channels:
         for net, heights in found.items():
             levels.setdefault(net, []).extend(heights)
@@ -362,7 +377,7 @@ def picture(path, image):
     view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(image, 900, 900)
+    view.save_image(image, 500, 1080)
 
 
 if __name__ == "__main__":
