@@ -232,7 +232,7 @@ def pack(spans, kinds):
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         if kinds[net] == 1:
             continue
-        high = min(max(high, low + 0.6), -0.3) if kinds[net] == -1 else 0.5
+        high = min(high, -0.3) if kinds[net] == -1 else 0.5
         for index, end in enumerate(ends):
             if low - END - 0.3 > end + END:
                 ends[index] = high
@@ -251,14 +251,23 @@ def plan(terminals, trunks, kinds, shield, flipped):
     """Order the tracks of a channel: the supply, then each pair between two supply tracks, then the rest."""
     spans = spans_of(terminals, trunks, kinds)
     pairs = [net for net in SHIELDED if net in spans]
+    shielded = pairs + [swapped(net) for net in pairs]
+
+    # a net that reaches both sides elsewhere may keep to one side here
+    kinds = dict(kinds)
+    for net, (low, high) in spans.items():
+        if kinds[net] == "pair" and net not in shielded and (high < 0 or low > 0):
+            kinds[net] = -1 if high < 0 else 1
+        if kinds[net] in (-1, 1) and high - low < 0.6:
+            spans[net] = (low, low + 0.6) if low < 0 else (high - 0.6, high)
+
     reach = max([max(-spans[net][0], spans[net][1]) for net in pairs] + [trunks[shield][1]])
     supply = max(reach, spans[shield][1]) if shield in spans else reach
     rows = [[(shield, -supply, supply)]]
     for first in pairs:
         near, far = (swapped(first), first) if first in flipped else (first, swapped(first))
         rows += [[(near, *spans[near])], [(far, *spans[far])], [(shield, -reach, reach)]]
-    crossing = [net for net in sorted(spans) if kinds[net] == "pair" and net not in pairs + [swapped(n) for n in pairs]]
-    rows += [[(net, *spans[net])] for net in crossing]
+    rows += [[(net, *spans[net])] for net in sorted(spans) if kinds[net] == "pair" and net not in shielded]
     rest = {net: span for net, span in spans.items() if kinds[net] != "pair" and net != shield}
     tracks, count = pack(rest, kinds)
     rows += [[] for _ in range(count)]
@@ -273,8 +282,6 @@ def channel(cell, terminals, trunks, kinds, shield, flipped, row_y, start, step)
     for index, row in enumerate(plan(terminals, trunks, kinds, shield, flipped)):
         y = start + step * index
         for net, low, high in row:
-            if kinds.get(net) in (-1, 1) and high - low < 0.6:
-                low, high = (low, low + 0.6) if low < 0 else (high - 0.6, high)
             levels.setdefault(net, []).append(y)
             box(cell, METAL2, low - END, y - WIRE / 2, high + END, y + WIRE / 2)
     for net, x, y, _ in terminals:
