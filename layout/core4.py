@@ -248,7 +248,7 @@ def pack(spans, kinds):
 
 
 def plan(terminals, trunks, kinds, shield, flipped):
-    """Order the tracks of a channel: the supply, then each pair between two supply tracks, then the rest."""
+    """Order the tracks of a channel: the supply, then each pair between supply tracks, then the rest."""
     spans = spans_of(terminals, trunks, kinds)
     pairs = [net for net in SHIELDED if net in spans]
     shielded = pairs + [swapped(net) for net in pairs]
@@ -266,7 +266,8 @@ def plan(terminals, trunks, kinds, shield, flipped):
     rows = [[(shield, -supply, supply)]]
     for first in pairs:
         near, far = (swapped(first), first) if first in flipped else (first, swapped(first))
-        rows += [[(near, *spans[near])], [(far, *spans[far])], [(shield, -reach, reach)]]
+        # An empty track between the two nets of a pair cuts their coupling to a third.
+        rows += [[(near, *spans[near])], [], [(far, *spans[far])], [(shield, -reach, reach)]]
     rows += [[(net, *spans[net])] for net in sorted(spans) if kinds[net] == "pair" and net not in shielded]
     rest = {net: span for net, span in spans.items() if kinds[net] != "pair" and net != shield}
     tracks, count = pack(rest, kinds)
