@@ -13,3 +13,7 @@ def test_start_up_corner_is_the_specifications_typical():
     start_up = corners("start_up.toml")
     assert list(start_up) == ["tt"]
     assert start_up["tt"] == specified["tt"]
+
+
+def test_core4_corners_are_the_specifications():
+    assert corners("core4.toml") == corners("mooring_id.limits.toml")
