@@ -9,7 +9,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl generated test unit controller layout picture signoff crossings equal-supplies top-faults clean
+.PHONY: all rtl generated test unit controller layout layout-rules picture signoff crossings equal-supplies top-faults clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
@@ -25,7 +25,7 @@ generated:
 	$(PYTHON) benches/top.py
 	$(PYTHON) benches/typical_corner.py
 
-test: unit controller signoff
+test: unit controller layout-rules signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -38,18 +38,15 @@ build/rtl/controller_smoke: rtl/controller.sv tests/cases/controller_smoke_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # core4 layout
-# LVS can't match the ideal wire loads of the schematics, so it reads copies of them without those lines.
-LVS_SCHEMATICS := $(addprefix build/lvs/,core4.spice slice.spice cgu.spice margin.spice latch.spice)
-
-layout: build/gds/core4.gds $(LVS_SCHEMATICS)
+layout: build/gds/core4.gds
 
 build/gds/core4.gds: layout/core4.py
 	mkdir -p build/gds
 	$(KLAYOUT) layout/core4.py $@
 
-build/lvs/%.spice: circuits/%.spice
-	mkdir -p build/lvs
-	grep -vi ' cparasitic ' $< > $@
+# LU.b and the spacing beside wide metal, measured on the built core
+layout-rules: build/gds/core4.gds
+	$(PYTHON) layout/kit_rules.py build/gds/core4.gds --cell core4
 
 picture: build/gds/core4.gds
 	$(KLAYOUT) layout/core4.py build/gds/core4.gds doc/core4_layout.png

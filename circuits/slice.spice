@@ -11,8 +11,4 @@ XLATCH CK CKB DP DN Q V VDDA VSSA latch
 XPCK CKB CK VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives one tail gate
 XNCK CKB CK VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ drives one tail gate
 
-* integration node wiring, equal on both sides
-XWDP DP VSSA cparasitic c=1f
-XWDN DN VSSA cparasitic c=1f
-
 .ends slice

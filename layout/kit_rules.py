@@ -153,14 +153,14 @@ def main(argv=None):
         wide_spacing = wide_metal_spacing(layout, cell)
     except RuleError as error:
         print(f"kit_rules: {error}", file=sys.stderr)
-        return 1
+        return 2
 
     # counts, then each violation
     print(f"lu_b_violations = {len(lu_b)}")
     print(f"wide_metal_spacing_violations = {len(wide_spacing)}")
     for line in lu_b + wide_spacing:
         print(line)
-    return 0
+    return 1 if lu_b or wide_spacing else 0
 
 
 if __name__ == "__main__":

@@ -46,10 +46,11 @@ def run(path, cell="core4"):
 
 def measure(path):
     result = run(path)
-    assert result.returncode == 0, result.stderr
     counts = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.M))
     assert set(counts) == {"lu_b_violations", "wide_metal_spacing_violations"}, result.stdout
-    return {name: int(count) for name, count in counts.items()}, result.stdout
+    counts = {name: int(count) for name, count in counts.items()}
+    assert result.returncode == (1 if any(counts.values()) else 0), result.stderr
+    return counts, result.stdout
 
 
 # substrate ties
@@ -243,7 +244,7 @@ def test_neighbour_in_another_cell_is_flattened(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path / "absent.gds")
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert "no layout file" in result.stderr
     assert " = " not in result.stdout
 
@@ -252,13 +253,13 @@ def test_unreadable_file_fails(tmp_path):
     path = tmp_path / "case.gds"
     path.write_bytes(b"not a layout\n" * 20)
     result = run(path)
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert "cannot read" in result.stderr
     assert " = " not in result.stdout
 
 
 def test_missing_cell_fails(tmp_path):
     result = run(Drawing().write(tmp_path), cell="core8")
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert "core8" in result.stderr
     assert " = " not in result.stdout
