@@ -522,3 +522,28 @@ Once the held sources drove VBC through the bias block's output resistance, the 
      - 0
 
 All three settings gave the same unmasked shares (1 and 0.75). ``core_flips`` takes the damped rule, the cheapest. With it, ``signoff sim signoff/mooring_id.toml core_flips --samples 32 -j 6`` ran all 96 runs of the locked rows through, with no flip and mean unmasked shares of 0.80, 0.80 and 0.73 at tt, ss_cold and ff_hot, in 71 to 120 CPU seconds a run and 8,907 s in all, against 8,994 s for the 96 runs of the sign-off run with the undamped rule.
+
+Wire loads that LVS could not match
+-----------------------------------
+
+The slice schematic carried its estimated DP and DN wiring, 1 fF each, as the kit's ``cparasitic`` inside the subcircuit, and core4 carried 3 fF on each shared rail. Once core4 was drawn, the LVS of ``signoff run signoff/core4.toml`` refused those lines as ideal elements that no layout can match. The rail loads were dropped from core4, whose wiring now comes from the extraction. The slice's loads moved into the benches that screen a slice alone (``slice_screen`` and ``slice_decide``), on ``xdut.dp`` and ``xdut.dn``, so that LVS and the extraction of core4 in the main configuration read circuits/ as it is. The extracted DP and DN carry about 15 fF each, of which 1.7 fF lies between them, against the 1 fF estimate, so those benches and ``latch_offset`` now load each node with 13 fF. With that load ``slice_screen`` at tt gave a ones fraction of 0.551 and a masked fraction of 0.211 over 256 samples, and ``slice_decide`` at tt kept its flip point at -0.84 nA and its margin ratio at 0.961 (``signoff sim`` of each bench, schematic slice).
+
+Coupling between the two sides of a pair
+----------------------------------------
+
+In the first drawn core the DP and DN tracks ran side by side, and so did OA and OB. The extraction of ``signoff run signoff/core4.toml`` gave 4.1 fF between DP and DN and 21 fF between OA and OB, couplings that the schematic did not have. An empty track now separates the two nets of each shielded pair, which brought them down to 1.6 fF and 7 fF, in the extraction of the same command, for 12 % more area.
+
+The CGU noise copy on the extracted core
+----------------------------------------
+
+The first ``core_flips`` run on the extracted core stopped at once with ``unknown subckt`` on the held copy of a CGU that gives the pair's noise. With core4 extracted, the netlist that signoff writes holds the flat core and no ``cgu`` subcircuit any more. ``cgu`` is now a listed cell, and ``core_flips`` names it among its cells.
+
+A rule script that is no sign-off bench
+---------------------------------------
+
+``layout/kit_rules.py`` was first run as a command bench of signoff/core4.toml with rows on its two counts. signoff refused its figures, since the command never read the netlist under test, and a sign-off bench must simulate that netlist. The script now runs on the built core in ``make layout-rules``, which ``make test`` calls, and exits non-zero on a violation. The planted layout fault is caught by that target.
+
+The flag net beside the margin bias
+-----------------------------------
+
+On the first drawn core ``margin_in_place`` at tt read a VBM droop of 14.7 mV and an in-place margin of 0.868 for slot 15 (plus margin), against 2.3 mV and 0.953 on the schematic. The extraction showed 3.2 fF in each slice between VBM and the resolved-flag net VB, whose Metal2 tracks ran side by side across the slice. VB swings the full supply at every decision, so the sixteen slices put about 60 fC onto the 3.75 pF of VBM while the late slots integrate. VBC and VBM now run between supply tracks in every channel of the slice, which brought that coupling down to 0.19 fF a slice for 5 % more area. The same bench then read a droop of 1.2 mV and 0.920 and 0.952 for slot 15 (``signoff sim signoff/mooring_id.toml margin_in_place --corner tt`` on each layout, extracted core).

@@ -88,6 +88,9 @@ PMOS_ENDS = {"XPV1": ("XPV2", "pmos", 0.3, 0.13, ["VX", "VB"], ["OB"])}
 
 SHARED = ["VSSA", "VDDA", "VBC", "VBM", "MP", "MN"]
 SHIELDED = ["DP", "OA"]
+# The flag net VB swings at every decision, and on the track beside VBM it put about 4 fC a decision onto the
+# margin bias from each slice, so the bias nets run between supply tracks.
+QUIET = ["VBC", "VBM"]
 # The net of a pair on the track nearer the devices has the shorter stubs, so the order alternates by channel
 # (NMOS diffusion, NMOS gate, PMOS gate, PMOS diffusion).
 FLIPPED = [[], ["DP", "OA"], [], ["DP", "OA"]]
@@ -261,15 +264,18 @@ def plan(terminals, trunks, kinds, shield, flipped):
         if kinds[net] in (-1, 1) and high - low < 0.6:
             spans[net] = (low, low + 0.6) if low < 0 else (high - 0.6, high)
 
-    reach = max([max(-spans[net][0], spans[net][1]) for net in pairs] + [trunks[shield][1]])
+    quiet = [net for net in QUIET if net in spans]
+    reach = max([max(-spans[net][0], spans[net][1]) for net in pairs + quiet] + [trunks[shield][1]])
     supply = max(reach, spans[shield][1]) if shield in spans else reach
     rows = [[(shield, -supply, supply)]]
+    for net in quiet:
+        rows += [[(net, *spans[net])], [(shield, -reach, reach)]]
     for first in pairs:
         near, far = (swapped(first), first) if first in flipped else (first, swapped(first))
         # An empty track between the two nets of a pair cuts their coupling to a third.
         rows += [[(near, *spans[near])], [], [(far, *spans[far])], [(shield, -reach, reach)]]
     rows += [[(net, *spans[net])] for net in sorted(spans) if kinds[net] == "pair" and net not in shielded]
-    rest = {net: span for net, span in spans.items() if kinds[net] != "pair" and net != shield}
+    rest = {net: span for net, span in spans.items() if kinds[net] != "pair" and net != shield and net not in quiet}
     tracks, count = pack(rest, kinds)
     rows += [[] for _ in range(count)]
     for net, index in tracks.items():

@@ -75,22 +75,27 @@ Outside CI, `make equal-supplies` runs the whole circuit at the two equal-supply
 
 The project's sign-off is the `signoff` command, which must be installed on the machine (it is part of the `chip` machine image). `make test` runs `signoff run` whole on each configuration in `signoff/`, side by side. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet, with its reason.
 
-Two of the kit's rules are measured on the built layout by the project's own script, `layout/kit_rules.py`, as the specification defines them. These are LU.b, the reach of substrate ties over N+ area outside the n-well, and the spacing beside wide metal on Metal1 to Metal5 and TopMetal2. The kit's deck judges LU.b by whether an N+ area touches the reach of a tie at all, and its spacing check never measures two wide lines against each other, so it is not relied on for these rules.
+`make test` also runs `make layout-rules`, which measures LU.b and the spacing beside wide metal on the built core with the project's own script, as the specification asks. It fails on any violation.
 
-`python3 layout/kit_rules.py build/gds/core4.gds --cell core4` flattens the cell and prints `lu_b_violations = N` and `wide_metal_spacing_violations = N`, followed by one line for each violation with its rule, layer and place in um. A completed measurement exits with 0 whatever it finds, and the counts are judged by the reader. A missing or unreadable file or an absent cell stops the script with a message and a non-zero exit, and no counts are printed.
+## Layout
+
+The four-slice core is drawn by `layout/core4.py` from the kit's device cells, one slice placed four times, each mirrored about its CGU pair with the two sides' nets swapped and the latch pairs interleaved. `signoff run signoff/core4.toml` finds it clean in DRC, matched in LVS (160 devices), and gives it an area of 5,056.9 um2 (45.6 by 110.8 um) and 1,285.3 fF of wiring. The main configuration simulates this extracted core wherever core4 appears, in `core_flips`, `margin_in_place` and every whole-circuit run, while `slice_screen`, `slice_decide` and the other blocks stay schematic. doc/layout.md describes the layout, its matching and the rule measurements.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | builds the controller for d_cosim and runs the whole circuit on transistors at typical for two mismatch samples, then prints one die's ID and MASK |
-| `make test` | runs the unit tests, the controller smoke bench and `signoff run` on each configuration |
+| `make test` | runs the unit tests, the controller smoke bench, the layout rule measurement and `signoff run` on each configuration |
+| `make layout` | draws the four-slice core into build/gds/core4.gds |
+| `make layout-rules` | measures LU.b and the spacing beside wide metal on the built core |
+| `make picture` | renders the built core into doc/core4_layout.png |
 | `make generated` | writes again the decks and includes that scripts in `benches/` generate |
 | `make crossings` | runs each block's shortest bench at the crossings of process, supply and temperature, with the passives against the devices and at the two equal-supply ends, outside CI, and writes the results into doc/crossings.md |
 | `make equal-supplies` | runs the whole circuit at ss_cold with both supplies at 1.08 V and at ff_hot with both at 1.32 V, two samples each, outside CI, and writes the results into doc/equal_supplies.md |
 | `make top-faults` | runs the whole circuit at tt through an abort and restart beside the undisturbed screen, two samples each, outside CI, and writes the results into doc/top_faults.md |
 
-The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, pytest and the klayout module, and `signoff`. `.ci/run` installs the Python packages into a virtual environment under build/venv, calls `make test`, and prints the ngspice CPU time of each bench and the wall time of the whole run.
+The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, KLayout's Python in `$PYTHON_EXE` (by default /opt/eda/bin/python3) for the kit's device cells, Python 3 with NumPy, pytest and the klayout module, and `signoff`. `.ci/run` installs the Python packages into a virtual environment under build/venv, calls `make test`, and prints the ngspice CPU time of each bench and the wall time of the whole run.
 
 ## Files
 
@@ -100,7 +105,7 @@ The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog,
 | rtl/ | the controller in SystemVerilog |
 | benches/ | ngspice decks, the script that runs the screening benches with the bias block held at its operating point, and the scripts that write the regular decks |
 | readout/ | the bit-readout measurement that the benches' post scripts use |
-| layout/ | the script that measures LU.b and the spacing beside wide metal on a built layout |
+| layout/ | the script that draws the four-slice core, and the script that measures LU.b and the spacing beside wide metal on a built layout |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | tests/ | unit tests of the measurement, the controller smoke bench, and their inputs in tests/cases/ |
 | doc/ | the design review table, block notes and the notes on design failures |
