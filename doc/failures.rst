@@ -547,3 +547,12 @@ The flag net beside the margin bias
 -----------------------------------
 
 On the first drawn core ``margin_in_place`` at tt read a VBM droop of 14.7 mV and an in-place margin of 0.868 for slot 15 (plus margin), against 2.3 mV and 0.953 on the schematic. The extraction showed 3.2 fF in each slice between VBM and the resolved-flag net VB, whose Metal2 tracks ran side by side across the slice. VB swings the full supply at every decision, so the sixteen slices put about 60 fC onto the 3.75 pF of VBM while the late slots integrate. VBC and VBM now run between supply tracks in every channel of the slice, which brought that coupling down to 0.19 fF a slice for 5 % more area. The same bench then read a droop of 1.2 mV and 0.920 and 0.952 for slot 15 (``signoff sim signoff/mooring_id.toml margin_in_place --corner tt`` on each layout, extracted core).
+
+Screen power on the drawn core
+------------------------------
+
+The first sign-off run with the drawn core (``.ci/run`` on a fresh clone) failed ``screen_power``: 16.998 and 21.391 uW at tt, samples 1 and 2, against 9.08 and 12.10 uW on the schematic core and a limit of 20 uW. Every other row was met. Each decision drew several times the energy that charging the extracted wiring explains.
+
+The cause lies in the second stage of the latch. Its tail conducts from the start of a decision until DP and DN have fallen far enough to release OA and OB, and the CGU discharges DP and DN at about 125 nA each, so every femtofarad on them keeps the tail on for several more nanoseconds. The extraction puts about 15 fF on each where the schematic had 1 fF. A copy of ``core4_decide`` that also averages the power drawn from VDDA and from the clock source, kept outside the project, read 5.45 uW for one core and the bias block that feeds it on the schematic, and 8.68 uW with the extracted core, at tt. Runs of that copy with the extracted capacitors of chosen nets removed gave 6.71 uW without those of DP and DN, 7.88 uW without those of VB, VX and V, 8.07 uW without CK and CKB, 8.19 uW without OA and OB and 8.36 uW without the Q side, so DP and DN carried most of the excess.
+
+Two layout changes were tried first, each through ``signoff run signoff/core4.toml`` and the same copy. Empty tracks between DP, DN and their supply shields lowered DP from 15.3 fF to 13.2 fF and the power to 8.27 uW for 21 % more area. A track pitch of 0.63 um in place of 0.42 um gave 7.76 uW for 42 % more area, and both together 7.77 uW. Neither was kept. The tail device XPT was then lengthened from 1.6 um to 6.4 um, which takes its current with the drain at half the supply from 6.2 uA to 1.6 uA at tt (1.3 uA at ss_cold, 1.7 uA at ff_hot, from an operating point of the device alone). The copy then read 4.85 uW on the schematic core and 7.27 uW on the extracted one, with 3.2 um as a step between at 5.02 and 7.54 uW. ``slice_decide`` at tt kept its flip point and margin ratio, ``latch_offset`` at tt read an offset sigma of 2.28 nA against 2.67 nA, and ``core4_decisions`` was met at every corner (``signoff sim`` on the schematic slice and ``signoff run signoff/core4.toml`` on the extracted core).
