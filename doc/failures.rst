@@ -555,4 +555,6 @@ The first sign-off run with the drawn core (``.ci/run`` on a fresh clone) failed
 
 The cause lies in the second stage of the latch. Its tail conducts from the start of a decision until DP and DN have fallen far enough to release OA and OB, and the CGU discharges DP and DN at about 125 nA each, so every femtofarad on them keeps the tail on for several more nanoseconds. The extraction puts about 15 fF on each where the schematic had 1 fF. A copy of ``core4_decide`` that also averages the power drawn from VDDA and from the clock source, kept outside the project, read 5.45 uW for one core and the bias block that feeds it on the schematic, and 8.68 uW with the extracted core, at tt. Runs of that copy with the extracted capacitors of chosen nets removed gave 6.71 uW without those of DP and DN, 7.88 uW without those of VB, VX and V, 8.07 uW without CK and CKB, 8.19 uW without OA and OB and 8.36 uW without the Q side, so DP and DN carried most of the excess.
 
-Two layout changes were tried first, each through ``signoff run signoff/core4.toml`` and the same copy. Empty tracks between DP, DN and their supply shields lowered DP from 15.3 fF to 13.2 fF and the power to 8.27 uW for 21 % more area. A track pitch of 0.63 um in place of 0.42 um gave 7.76 uW for 42 % more area, and both together 7.77 uW. Neither was kept. The tail device XPT was then lengthened from 1.6 um to 6.4 um, which takes its current with the drain at half the supply from 6.2 uA to 1.6 uA at tt (1.3 uA at ss_cold, 1.7 uA at ff_hot, from an operating point of the device alone). The copy then read 4.85 uW on the schematic core and 7.27 uW on the extracted one, with 3.2 um as a step between at 5.02 and 7.54 uW. ``slice_decide`` at tt kept its flip point and margin ratio, ``latch_offset`` at tt read an offset sigma of 2.28 nA against 2.67 nA, and ``core4_decisions`` was met at every corner (``signoff sim`` on the schematic slice and ``signoff run signoff/core4.toml`` on the extracted core).
+Two layout changes were tried, each through ``signoff run signoff/core4.toml`` and the same copy. Empty tracks between DP, DN and their supply shields lowered DP from 15.3 fF to 13.2 fF and the power to 8.27 uW for 21 % more area. A track pitch of 0.63 um in place of 0.42 um gave 7.76 uW for 42 % more area, and both together 7.77 uW. Neither was kept.
+
+The tail device XPT was then lengthened from 1.6 um to 6.4 um, which takes its current with the drain at half the supply from 6.2 uA to 1.6 uA at tt (1.3 uA at ss_cold, 1.7 uA at ff_hot, from an operating point of the device alone). The copy then read 4.85 uW on the schematic core and 7.27 uW on the extracted one, with 3.2 um as a step between at 5.02 and 7.54 uW. ``slice_decide`` and ``latch_offset`` at tt held, and ``core4_decisions`` was met at every corner. A second ``.ci/run`` on a fresh clone with that tail met ``screen_power`` at 14.77 and 15.82 uW, but the weaker regeneration cost elsewhere. The whole-circuit run at ss_cold, sample 2, left Q15 between logic levels at 12.11 us, where the readout refuses a bit, and two of the 256 ``slice_screen`` runs at tt (samples 62 and 238) stopped with a time step too small at node ``vbc``. The tail is back at 1.6 um, the form of the first run, and ``screen_power`` on the drawn core stays unmet. A tail between the two lengths, or DP and DN wiring brought well under 15 fF by another floorplan, is the next step, each to be judged by the whole sign-off run.

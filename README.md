@@ -36,7 +36,9 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-All figures below come from one whole `.ci/run` on a fresh clone of the project on 2026-12-26, which ran `signoff run` on signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 4,652 s on 8 cores and 33,026 ngspice CPU seconds, which is within CI's 120-minute limit and the project's 90 minutes but well past the 30-minute aim, as the design failure notes and `signoff/pending` record. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw, behind the block's own output resistance. Rows that the run could not judge stand in `signoff/pending` with their reasons.
+The table below comes from the last whole `.ci/run` on a fresh clone before the four-slice core was drawn, on 2026-12-26, which ran `signoff run` on signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). Both simulated the schematic, with no layout extracted. That run took 4,652 s on 8 cores and 33,026 ngspice CPU seconds, which is within CI's 120-minute limit and the project's 90 minutes but well past the 30-minute aim, as the design failure notes and `signoff/pending` record. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw, behind the block's own output resistance. Rows that the run could not judge stand in `signoff/pending` with their reasons.
+
+Two whole `.ci/run`s on a fresh clone have since simulated the drawn core, extracted with capacitance only, in `core_flips`, `margin_in_place` and every whole-circuit run, with the other blocks on their schematics. In the first, with the design as it stands, signoff/core4.toml signed off (DRC, LVS, `core4_decisions` at every corner and the planted layout fault), signoff/start_up.toml signed off, and signoff/mooring_id.toml met every row outside `signoff/pending` except `screen_power`, which read 17.00 and 21.39 uW at tt against its 20 uW. `core_flips` found no flip in any sample, and the planted fault `margin_drain_switch` was caught. That run took 5,540 s on 8 cores and 42,269 ngspice CPU seconds, of which the six whole-circuit runs took 20,327 s (3,136 to 3,700 s each) and `core_flips` 14,327 s (121 to 183 s a run). The second run, with the project's own rows queued longest first so that the last minutes keep all cores busy, took 5,118 s and 40,086 CPU seconds. It tried a four times longer latch tail, which met `screen_power` but not the rest, as the design failure notes record, and the tail is back at its first length. The screen power on the drawn core is therefore not met, and the table below is not yet the drawn design's.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -79,7 +81,7 @@ The project's sign-off is the `signoff` command, which must be installed on the 
 
 ## Layout
 
-The four-slice core is drawn by `layout/core4.py` from the kit's device cells, one slice placed four times, each mirrored about its CGU pair with the two sides' nets swapped and the latch pairs interleaved. `signoff run signoff/core4.toml` finds it clean in DRC, matched in LVS (160 devices), and gives it an area of 5,072.4 um2 (45.8 by 110.8 um) and 1,423.4 fF of wiring. The main configuration simulates this extracted core wherever core4 appears, in `core_flips`, `margin_in_place` and every whole-circuit run, while `slice_screen`, `slice_decide` and the other blocks stay schematic. doc/layout.md describes the layout, its matching and the rule measurements.
+The four-slice core is drawn by `layout/core4.py` from the kit's device cells, one slice placed four times, each mirrored about its CGU pair with the two sides' nets swapped and the latch pairs interleaved. `signoff run signoff/core4.toml` finds it clean in DRC, matched in LVS (160 devices), and gives it an area of 5,056.9 um2 (45.6 by 110.8 um) and 1,285.3 fF of wiring. The main configuration simulates this extracted core wherever core4 appears, in `core_flips`, `margin_in_place` and every whole-circuit run, while `slice_screen`, `slice_decide` and the other blocks stay schematic. doc/layout.md describes the layout, its matching and the rule measurements.
 
 ## Use
 

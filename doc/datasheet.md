@@ -47,4 +47,4 @@ EN low at any time returns the controller to idle, lowers ID_VALID and holds DEC
 
 ## Power and area
 
-The average analog supply power during the screen, IREF included, is given in the results table of the README with the run that measured it. The drawn four-slice core occupies 5,072.4 um2 (45.8 by 110.8 um), as `signoff run signoff/core4.toml` measured it on the layout. The other blocks are not drawn yet, so the area of the whole macro is not known.
+The average analog supply power during the screen, IREF included, is given in the results table of the README with the run that measured it. The drawn four-slice core occupies 5,056.9 um2 (45.6 by 110.8 um), as `signoff run signoff/core4.toml` measured it on the layout. The other blocks are not drawn yet, so the area of the whole macro is not known.
