@@ -17,9 +17,7 @@ xdut ck mp mn vbc vbm q v vdda 0 slice
 xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f
 
-* integration node wiring, as extracted from the drawn core (12.9 fF on DP and DN each)
-xwdp xdut.dp 0 cparasitic c=13f
-xwdn xdut.dn 0 cparasitic c=13f
+.include slice_wiring.spice
 
 * known imbalance, an extra sink on DP while CK is high
 iimbalance xdut.dp 0 pwl(0 0 0.5u 0 0.501u 0)

@@ -22,9 +22,7 @@ xdut ck mp mn vbc vbm q v vdda 0 slice
 xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f
 
-* integration node wiring, as extracted from the drawn core (12.9 fF on DP and DN each)
-xwdp xdut.dp 0 cparasitic c=13f
-xwdn xdut.dn 0 cparasitic c=13f
+.include slice_wiring.spice
 
 * Devices are silent in a transient, so the pair's noise is injected as a seeded random current, one value a
 * decision, changed during precharge. It is the noise of a held copy of the current generation unit from the .noise
