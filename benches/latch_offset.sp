@@ -24,8 +24,8 @@ rck ck_drive ck 1k
 xdut ck ckb dp dn q v vdda 0 latch
 xckp ckb ck vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xckn ckb ck 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xwdp dp 0 cparasitic c=13f
-xwdn dn 0 cparasitic c=13f
+xwdp dp 0 cparasitic c=14f
+xwdn dn 0 cparasitic c=14f
 xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f
 

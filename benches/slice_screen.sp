@@ -35,6 +35,11 @@ inoise xdut.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_sigma} 0)
 * ahead of regeneration and about 1 run in 100 stopped with a time step too small. It is set to 0.1 fC here.
 .option chgtol=1e-16
 
+* The held VBC is a node much faster than the 5 ns step limit. With the trapezoidal rule, plain or damped (xmu 0.4),
+* 2 of 256 runs at tt stopped with a time step too small at vbc as the latch regenerated, so Gear integration is
+* taken here.
+.option method=gear
+
 .meas tran fall_p when v(xdut.dp)='vdd/2' fall=1
 .meas tran fall_n when v(xdut.dn)='vdd/2' fall=1
 .meas tran skew_ns param='(fall_n - fall_p) * 1e9'

@@ -7,7 +7,7 @@ XPDN1 DN CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u p
 XPDN2 DN CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XPDP2
 
 * second stage
-XPT T CKB VDDA VDDA sg13_lv_pmos w=0.3u l=1.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ tail held under 3 uA by its length
+XPT T CKB VDDA VDDA sg13_lv_pmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ tail held near 3.2 uA by its length, since it conducts until DP and DN have fallen
 XNIA1 OA DP VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ one of two fingers interleaved with XNIB, 0.49 um2 input, offset near 1 % of I_C
 XNIA2 OA DP VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ second finger of XNIA
 XNIB1 OB DN VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XNIA1

@@ -18,7 +18,7 @@ Findings on the plan
    * - 1
      - A 16-finger replica at I_C = 1 uA needs 16 uA of bias, so either the screen takes about 35 uW or I_C falls to 0.1 uA, where the margin masks half the bits.
      - high
-     - IREF of 2 uA into the 16-finger replica sets I_C = 125 nA. The margin step is IREF/320 (25 nA at code 3) and the second-stage tail is held under 3 uA.
+     - IREF of 2 uA into the 16-finger replica sets I_C = 125 nA. The margin step is IREF/320 (25 nA at code 3) and the second-stage tail carries about 3.2 uA at tt with its drain at half the supply.
      - ``screen_power`` and ``masked_fraction`` rows, and the operating-point table in the bias notes
    * - 2
      - A margin switch in the drain path loads only one integration node when closed and cancels about half of the margin.

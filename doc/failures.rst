@@ -526,7 +526,7 @@ All three settings gave the same unmasked shares (1 and 0.75). ``core_flips`` ta
 Wire loads that LVS could not match
 -----------------------------------
 
-The slice schematic carried its estimated DP and DN wiring, 1 fF each, as the kit's ``cparasitic`` inside the subcircuit, and core4 carried 3 fF on each shared rail. Once core4 was drawn, the LVS of ``signoff run signoff/core4.toml`` refused those lines as ideal elements that no layout can match. The rail loads were dropped from core4, whose wiring now comes from the extraction. The slice's loads moved into the benches that screen a slice alone (``slice_screen`` and ``slice_decide``), on ``xdut.dp`` and ``xdut.dn``, so that LVS and the extraction of core4 in the main configuration read circuits/ as it is. The extracted DP and DN carry about 15 fF each, of which 1.7 fF lies between them, against the 1 fF estimate, so those benches and ``latch_offset`` now load each node with 13 fF. With that load ``slice_screen`` at tt gave a ones fraction of 0.551 and a masked fraction of 0.211 over 256 samples, and ``slice_decide`` at tt kept its flip point at -0.84 nA and its margin ratio at 0.961 (``signoff sim`` of each bench, schematic slice).
+The slice schematic carried its estimated DP and DN wiring, 1 fF each, as the kit's ``cparasitic`` inside the subcircuit, and core4 carried 3 fF on each shared rail. Once core4 was drawn, the LVS of ``signoff run signoff/core4.toml`` refused those lines as ideal elements that no layout can match. The rail loads were dropped from core4, whose wiring now comes from the extraction. The slice's loads moved into the benches that screen a slice alone (``slice_screen`` and ``slice_decide``), on ``xdut.dp`` and ``xdut.dn``, so that LVS and the extraction of core4 in the main configuration read circuits/ as it is. The extracted DP and DN carry about 15 fF each, of which 1.7 fF lies between them, against the 1 fF estimate, so those benches and ``latch_offset`` loaded each node with 13 fF, and 14 fF once the longer latch tail raised the extracted figure to 16.2 fF, of which 1.9 fF lies between them. With 13 fF ``slice_screen`` at tt gave a ones fraction of 0.551 and a masked fraction of 0.211 over 256 samples, and ``slice_decide`` at tt kept its flip point at -0.84 nA and its margin ratio at 0.961 (``signoff sim`` of each bench, schematic slice). With 14 fF, the 3.2 um tail and Gear integration in ``slice_screen`` the same runs read the same four figures, and ``latch_offset`` at tt an offset sigma of 2.34 nA against a pair difference sigma of 243 nA.
 
 Coupling between the two sides of a pair
 ----------------------------------------
@@ -557,4 +557,6 @@ The cause lies in the second stage of the latch. Its tail conducts from the star
 
 Two layout changes were tried, each through ``signoff run signoff/core4.toml`` and the same copy. Empty tracks between DP, DN and their supply shields lowered DP from 15.3 fF to 13.2 fF and the power to 8.27 uW for 21 % more area. A track pitch of 0.63 um in place of 0.42 um gave 7.76 uW for 42 % more area, and both together 7.77 uW. Neither was kept.
 
-The tail device XPT was then lengthened from 1.6 um to 6.4 um, which takes its current with the drain at half the supply from 6.2 uA to 1.6 uA at tt (1.3 uA at ss_cold, 1.7 uA at ff_hot, from an operating point of the device alone). The copy then read 4.85 uW on the schematic core and 7.27 uW on the extracted one, with 3.2 um as a step between at 5.02 and 7.54 uW. ``slice_decide`` and ``latch_offset`` at tt held, and ``core4_decisions`` was met at every corner. A second ``.ci/run`` on a fresh clone with that tail met ``screen_power`` at 14.77 and 15.82 uW, but the weaker regeneration cost elsewhere. The whole-circuit run at ss_cold, sample 2, left Q15 between logic levels at 12.11 us, where the readout refuses a bit, and two of the 256 ``slice_screen`` runs at tt (samples 62 and 238) stopped with a time step too small at node ``vbc``. The tail is back at 1.6 um, the form of the first run, and ``screen_power`` on the drawn core stays unmet. A tail between the two lengths, or DP and DN wiring brought well under 15 fF by another floorplan, is the next step, each to be judged by the whole sign-off run.
+The tail device XPT was then lengthened from 1.6 um to 6.4 um, which takes its current with the drain at half the supply from 6.2 uA to 1.6 uA at tt (1.3 uA at ss_cold, 1.7 uA at ff_hot, from an operating point of the device alone). The copy then read 4.85 uW on the schematic core and 7.27 uW on the extracted one, with 3.2 um as a step between at 5.02 and 7.54 uW. ``slice_decide`` and ``latch_offset`` at tt held, and ``core4_decisions`` was met at every corner. A second ``.ci/run`` on a fresh clone with that tail met ``screen_power`` at 14.77 and 15.82 uW, but the weaker regeneration cost elsewhere. The whole-circuit run at ss_cold, sample 2, left Q15 between logic levels at 12.11 us, where the readout refuses a bit, and two of the 256 ``slice_screen`` runs at tt (samples 62 and 238) stopped with a time step too small at node ``vbc``. The tail now has the length between, 3.2 um, which carries 3.17 uA at tt with its drain at half the supply (operating point of the device alone). The longer device makes the slice 1.6 um longer on its axis, which raises the extracted DP and DN to 16.2 fF each and the core's wiring to 1,332 fF, but not the core's area. ``signoff sim signoff/mooring_id.toml top --corner tt,ss_cold --samples 2 -j 4`` on the extracted core read 15.94 and 17.53 uW at tt, and all four runs gave ID_VALID in 63 cycles. ``core_flips`` at ss_cold ran all 32 samples through with no flip and an unmasked share of 0.82 (``signoff sim`` of that bench at that corner, extracted core).
+
+With the 3.2 um tail, two of the 256 ``slice_screen`` runs at tt (samples 84 and 115) stopped with a time step too small at node ``vbc`` as the latch regenerated, and with the damped rule of ``core_flips`` (``xmu`` 0.4) two others did (samples 8 and 191). A copy of sample 8 that saved the latch nodes showed an ordinary decision up to the stop. At the clock edge the tail's channel charge drove its drain T to -1.26 V for about a nanosecond, since T floats near 0.24 V between decisions, but the run stopped about 80 ns later, as OA rose. ``slice_screen`` now integrates with Gear's method, with which all 256 runs completed, at about 16 % more CPU time (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice).

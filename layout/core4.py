@@ -83,7 +83,7 @@ PMOS_HALF = [
     ("XPDP1", "pmos", 0.35, 0.7, ["VDDA", "DP"], ["CK"]),
     ("XPDN1", "pmos", 0.35, 0.7, ["DN", "VDDA"], ["CK"]),
 ]
-PMOS_AXIS = ("XPT", "pmos", 0.3, 1.6, ["VDDA", "T", "VDDA"], ["CKB", "CKB"])
+PMOS_AXIS = ("XPT", "pmos", 0.3, 3.2, ["VDDA", "T", "VDDA"], ["CKB", "CKB"])
 PMOS_ENDS = {"XPV1": ("XPV2", "pmos", 0.3, 0.13, ["VX", "VB"], ["OB"])}
 
 SHARED = ["VSSA", "VDDA", "VBC", "VBM", "MP", "MN"]

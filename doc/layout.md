@@ -35,7 +35,7 @@ These figures come from `signoff run signoff/core4.toml` on 2026-12-26, on the e
 | DRC, kit deck | no violation |
 | LVS | 160 devices and 18 ports match |
 | area | 5,056.9 um2 (45.6 by 110.8 um) |
-| wiring capacitance | 1,285.3 fF |
+| wiring capacitance | 1,331.9 fF in 811 capacitors |
 | `core4_decisions`, wrong or unresolved decisions | 0 at tt, ss_cold and ff_hot |
 | LU.b violations (`layout/kit_rules.py`) | 0 |
 | wide-metal spacing violations (`layout/kit_rules.py`) | 0 |
@@ -44,17 +44,17 @@ The wiring capacitance of the main nets of each slice, read from the extracted n
 
 | Net | Wiring capacitance |
 |---|---|
-| DP, DN | 15.25 fF, 15.20 fF, of which 1.71 fF between them |
-| OA, OB | 42.88 fF, 43.07 fF, of which 7.36 fF between them |
-| S | 12.58 fF |
-| VBC, VBM (shared) | 37.99 fF, 49.83 fF, of which 0.19 fF between VBM and the flag net VB of each slice |
-| MP, MN (shared) | 14.97 fF each |
+| DP, DN | 16.20 fF, 16.15 fF, of which 1.93 fF between them |
+| OA, OB | 44.77 fF, 44.96 fF, of which 7.79 fF between them |
+| S | 12.57 fF |
+| VBC, VBM (shared) | 37.95 fF, 49.88 fF, of which 0.18 fF between VBM and the flag net VB of each slice |
+| MP, MN (shared) | 14.83 fF each |
 
-The schematic of the slice carried 1 fF on DP and DN before the core was drawn. The benches that screen a slice alone (`slice_screen`, `slice_decide`) and the latch bench now load DP and DN with 13 fF each to ground, about the extracted figure without the coupling between them.
+The schematic of the slice carried 1 fF on DP and DN before the core was drawn. The benches that screen a slice alone (`slice_screen`, `slice_decide`) and the latch bench now load DP and DN with 14 fF each to ground, about the extracted figure without the coupling between them.
 
 ## Simulation cost
 
-The extracted core adds 1,285 fF of wiring in some 800 capacitors to every simulation that holds it. `signoff sim signoff/mooring_id.toml core_flips --corner tt --samples 2` took 109.9 and 108.6 CPU seconds a run on the schematic core and 135.6 and 133.8 s on the extracted core, about 24 % more. The first 14 us of the whole-circuit deck `top` at tt, without mismatch, took 351.6 CPU seconds on the schematic core and 367.2 s on the extracted one, about 4 % more, since the four cores are a small part of the circuit. Both comparisons were run on the layout before VBC and VBM were shielded, which differs from the final one by 37 fF of wiring. The sign-off run's figures for every bench are in the README.
+The extracted core adds 1,332 fF of wiring in 811 capacitors to every simulation that holds it. `signoff sim signoff/mooring_id.toml core_flips --corner tt --samples 2` took 109.9 and 108.6 CPU seconds a run on the schematic core and 135.6 and 133.8 s on the extracted core, about 24 % more. The first 14 us of the whole-circuit deck `top` at tt, without mismatch, took 351.6 CPU seconds on the schematic core and 367.2 s on the extracted one, about 4 % more, since the four cores are a small part of the circuit. Both comparisons were run on the layout before VBC and VBM were shielded and the latch tail lengthened, which had about 84 fF less wiring than the final one. The sign-off run's figures for every bench are in the README.
 
 ## Rules measured by the project
 
