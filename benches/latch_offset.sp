@@ -1,15 +1,29 @@
 * latch_offset: the latch alone under mismatch, the sink imbalance that flips its decision
 .include ../circuits/latch.spice
+.include slice_wiring.spice
 
 vdda vdda 0 {vdd}
 
 * cgu bias, IREF into the bias block's 16-finger replica
-* The replica has no mismatch, so every sample is judged at the design's I_C. Its 16 fingers are the kit
-* device's own m, which reaches the model's multiplier directly. An operating point with sixteen repeated
-* instances in its place gave the same VBC within 0.01 mV at tt, ss_cold and ff_hot.
 iiref vdda vbc dc 2u
 rirefout vdda vbc 10meg
-xreplica vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=16 mm_ok=0
+* The replica has no mismatch, so every sample is judged at the design's I_C.
+xreplica1 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica2 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica3 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica4 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica5 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica6 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica7 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica8 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica9 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica10 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica11 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica12 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica13 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica14 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica15 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
+xreplica16 vbc vbc 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u mm_ok=0
 xvbcwire vbc 0 cparasitic c=20f
 
 * imbalance, split between the two sink gates
@@ -24,8 +38,7 @@ rck ck_drive ck 1k
 xdut ck ckb dp dn q v vdda 0 latch
 xckp ckb ck vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xckn ckb ck 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xwdp dp 0 cparasitic c=14f
-xwdn dn 0 cparasitic c=14f
+xwiring dp dn slice_wiring
 xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f
 

@@ -18,6 +18,7 @@ xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f
 
 .include slice_wiring.spice
+xwiring xdut.dp xdut.dn slice_wiring
 
 * known imbalance, an extra sink on DP while CK is high
 iimbalance xdut.dp 0 pwl(0 0 0.5u 0 0.501u 0)

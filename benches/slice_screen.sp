@@ -23,6 +23,7 @@ xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f
 
 .include slice_wiring.spice
+xwiring xdut.dp xdut.dn slice_wiring
 
 * Devices are silent in a transient, so the pair's noise is injected as a seeded random current, one value a
 * decision, changed during precharge. It is the noise of a held copy of the current generation unit from the .noise

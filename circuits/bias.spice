@@ -89,9 +89,27 @@ XMASTER13 master_stack12 IREF master_source VSSA sg13_lv_nmos w=0.6u l=0.2u ng=4
 XMASTERSWITCH master_source enable VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.2 mV at 125 nA, as the slice ground switch
 XMASTERCASCODE margin_gate cascode_gate master_drain VSSA sg13_lv_nmos w=6u l=0.5u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ wide for 100 mV headroom at ss_cold
 XMASTERPULLUP margin_gate enable VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-* The kit's device subcircuit declares m and passes it on as mult, and one m=20 instance sets the same diode voltage
-* as twenty repeated instances, to 1 nV at 1 uA.
-XUNITDIODE margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u m=20 $ 20 margin units, low w/l keeps each far above its off leakage at ff_hot
+* twenty margin unit diodes, one instance each so that each draws its own mismatch
+XUNITDIODE1 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ margin unit, low w/l keeps each far above its off leakage at ff_hot
+XUNITDIODE2 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE3 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE4 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE5 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE6 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE7 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE8 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE9 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE10 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE11 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE12 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE13 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE14 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE15 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE16 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE17 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE18 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE19 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
+XUNITDIODE20 margin_gate margin_gate VDDA VDDA sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ as XUNITDIODE1
 
 * margin legs
 * An off leg has its gates pulled to VDDA. A switch in the drain instead leaks several
