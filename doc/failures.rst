@@ -400,6 +400,8 @@ The twenty margin unit diodes are one instance with ``m=20``. The kit scales the
 
 The sixteen replica devices were also tried as one instance with ``m=16``, and the mean margins rose to 25.6, 23.6 and 25.6 nA. One instance draws one threshold shift for all sixteen, with a quarter of a single device's 28 mV sigma, while sixteen devices in weak inversion each add a current that grows exponentially with their own shift, so their sum exceeds the nominal current by about a third at a given gate voltage. The merged replica therefore no longer holds the drawn circuit's VBC under mismatch, and it was not kept. The unit diodes have a threshold sigma of 4 mV, where the same effect is below 1 %.
 
+The unit diodes are now twenty instances again, and the copy of the CGU replica in ``latch_offset`` is sixteen. ngspice hands an ``m`` on a subcircuit call to the kit's device only because the kit's subcircuit declares it, so another simulator or netlister can drop it without a warning, and one instance draws one mismatch for all twenty units. With the repeated instances ``bias_op`` at tt read a static current of 3.472 uA and ``margin_reference`` at ss_cold a spread of 0.224 over 128 samples (``signoff sim`` of each bench at that corner, schematic), against 3.464 uA and 0.218 in the sign-off run with one instance. Every device after the diodes in the netlist now takes another draw.
+
 Bias current at ff, -40 C and 1.32 V
 ------------------------------------
 
@@ -559,4 +561,9 @@ Two layout changes were tried, each through ``signoff run signoff/core4.toml`` a
 
 The tail device XPT was then lengthened from 1.6 um to 6.4 um, which takes its current with the drain at half the supply from 6.2 uA to 1.6 uA at tt (1.3 uA at ss_cold, 1.7 uA at ff_hot, from an operating point of the device alone). The copy then read 4.85 uW on the schematic core and 7.27 uW on the extracted one, with 3.2 um as a step between at 5.02 and 7.54 uW. ``slice_decide`` and ``latch_offset`` at tt held, and ``core4_decisions`` was met at every corner. A second ``.ci/run`` on a fresh clone with that tail met ``screen_power`` at 14.77 and 15.82 uW, but the weaker regeneration cost elsewhere. The whole-circuit run at ss_cold, sample 2, left Q15 between logic levels at 12.11 us, where the readout refuses a bit, and two of the 256 ``slice_screen`` runs at tt (samples 62 and 238) stopped with a time step too small at node ``vbc``. The tail now has the length between, 3.2 um, which carries 3.17 uA at tt with its drain at half the supply (operating point of the device alone). The longer device makes the slice 1.6 um longer on its axis, which raises the extracted DP and DN to 16.2 fF each and the core's wiring to 1,332 fF, but not the core's area. ``signoff sim signoff/mooring_id.toml top --corner tt,ss_cold --samples 2 -j 4`` on the extracted core read 15.94 and 17.53 uW at tt, and all four runs gave ID_VALID in 63 cycles. ``core_flips`` at ss_cold ran all 32 samples through with no flip and an unmasked share of 0.82 (``signoff sim`` of that bench at that corner, extracted core).
 
-With the 3.2 um tail, two of the 256 ``slice_screen`` runs at tt (samples 84 and 115) stopped with a time step too small at node ``vbc`` as the latch regenerated, and with the damped rule of ``core_flips`` (``xmu`` 0.4) two others did (samples 8 and 191). A copy of sample 8 that saved the latch nodes showed an ordinary decision up to the stop. At the clock edge the tail's channel charge drove its drain T to -1.26 V for about a nanosecond, since T floats near 0.24 V between decisions, but the run stopped about 80 ns later, as OA rose. ``slice_screen`` now integrates with Gear's method, with which all 256 runs completed, at about 16 % more CPU time (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice). The next ``.ci/run`` on a fresh clone met ``screen_power`` at 15.94 and 17.53 uW and every other row outside ``signoff/pending``, with every whole-circuit run and every ``slice_screen`` and ``core_flips`` run complete, in 4,473 s (extracted core where core4 appears).
+Slice screen stops with the longer tail
+---------------------------------------
+
+With the 3.2 um tail, two of the 256 ``slice_screen`` runs at tt (samples 84 and 115) stopped with a time step too small at node ``vbc`` as the latch regenerated, and with the damped rule of ``core_flips`` (``xmu`` 0.4) two others did (samples 8 and 191). A copy of sample 8 that saved the latch nodes showed an ordinary decision up to the stop. At the clock edge the tail's channel charge drove its drain T to -1.26 V for about a nanosecond, since T floats near 0.24 V between decisions, but the run stopped about 80 ns later, as OA rose. ``slice_screen`` now integrates with Gear's method, with which all 256 runs completed, at about 16 % more CPU time (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice).
+
+The next ``.ci/run`` on a fresh clone met ``screen_power`` and every other row outside ``signoff/pending``, and every whole-circuit, ``slice_screen`` and ``core_flips`` run in it completed, as the README's results record.

@@ -36,7 +36,7 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-The table below comes from the last whole `.ci/run` on a fresh clone, on 2026-12-26, which ran `signoff run` on signoff/core4.toml, signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). signoff/core4.toml and signoff/start_up.toml signed off, and signoff/mooring_id.toml ended open, with every failure on `signoff/pending`. The run took 4,473 s on 8 cores and 34,986 ngspice CPU seconds, within CI's 120-minute limit and the project's 90 minutes but well past the 30-minute aim, as the design failure notes and `signoff/pending` record.
+The table below comes from the last whole `.ci/run` on a fresh clone, on 2026-12-26, which ran `signoff run` on signoff/core4.toml, signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). signoff/core4.toml and signoff/start_up.toml signed off, and signoff/mooring_id.toml ended open, with every failure on `signoff/pending`. The run took 4,826 s on 8 cores and 37,785 ngspice CPU seconds, within CI's 120-minute limit and the project's 90 minutes but well past the 30-minute aim, as the design failure notes and `signoff/pending` record.
 
 The column "Netlist" says what each row simulated. "Extracted core" means the drawn four-slice core, extracted with capacitance only, with every other block on its schematic. The slice benches (`slice_screen`, `slice_decide`) screen one slice on its schematic with the extracted DP and DN wiring added as a load, and the bias block's benches run schematics only. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw, behind the block's own output resistance.
 
@@ -44,50 +44,50 @@ The column "Netlist" says what each row simulated. "Extracted core" means the dr
 |---|---|---|---|---|
 | ID valid after trigger, typical | at most 150 cycles | 63 cycles | tt, 2 samples | extracted core |
 | ID valid after trigger, every corner | at most 150 cycles | 63 cycles in all 6 runs | tt, ss_cold, ff_hot, 2 samples each | extracted core |
-| screen power | at most 20 uW | 15.94 and 17.53 uW | tt, 2 samples | extracted core |
+| screen power | at most 20 uW | 15.65 and 19.44 uW | tt, 2 samples | extracted core |
 | ones fraction | 0.40 to 0.60 | 0.551 | tt, 256 samples | schematic slice |
 | masked fraction | at most 0.25 | 0.211 | tt, 256 samples | schematic slice |
 | core flips | 0 bits | 0 in all 96 runs | tt, ss_cold, ff_hot, 32 samples each | extracted core |
-| bits unmasked at typical and at the corner | mean at least 0.5 | 0.82 at tt, 0.82 at ss_cold, 0.77 at ff_hot | tt, ss_cold, ff_hot, 32 samples each | extracted core |
+| bits unmasked at typical and at the corner | mean at least 0.5 | 0.81 at tt, 0.81 at ss_cold, 0.76 at ff_hot | tt, ss_cold, ff_hot, 32 samples each | extracted core |
 | held screens against the bias block | at most 1 differing bit or mask in 16 draws | none differs | tt, 16 samples | schematic slice |
 | effective margin ratio | 0.8 to 1.25 | 0.914 to 1.008 | every corner | schematic slice |
-| zero-margin flip point | within 6.7 nA | -0.84 to 1.08 nA | every corner | schematic slice |
-| effective margin in place, slot 0 | 0.8 to 1.25 | 0.913 to 1.018 | every corner, each margin | extracted core |
-| effective margin in place, slot 15 | 0.8 to 1.25 | 0.863 to 0.972 | every corner, each margin | extracted core |
-| spread of the margin reference against IREF (sigma over mean) | at most 0.25 | 0.173, 0.218 and 0.133 | tt, ss_cold, ff_hot, 128 samples each | schematic |
-| spread of the margin against the die's CGU current (sigma over mean) | at most 0.25 | 0.095, 0.138 and 0.071 | tt, ss_cold, ff_hot, 128 samples each | schematic |
-| last tap delay | at most 200 ns | 72.1 to 89.3 ns, and 75.3 ns at ss_cold with VDDD 1.08 V | every corner | schematic |
-| last tap delay under mismatch | at most 200 ns | 52.6 to 160.5 ns | tt, ss_cold, ff_hot, 32 samples each | schematic |
+| zero-margin flip point | within 6.7 nA | -1.10 to -0.72 nA | every corner | schematic slice |
+| effective margin in place, slot 0 | 0.8 to 1.25 | 0.914 to 1.018 | every corner, each margin | extracted core |
+| effective margin in place, slot 15 | 0.8 to 1.25 | 0.863 to 0.971 | every corner, each margin | extracted core |
+| spread of the margin reference against IREF (sigma over mean) | at most 0.25 | 0.178, 0.224 and 0.137 | tt, ss_cold, ff_hot, 128 samples each | schematic |
+| spread of the margin against the die's CGU current (sigma over mean) | at most 0.25 | 0.089, 0.128 and 0.072 | tt, ss_cold, ff_hot, 128 samples each | schematic |
+| last tap delay | at most 200 ns | 72.1 to 89.4 ns, and 75.3 ns at ss_cold with VDDD 1.08 V | every corner | schematic |
+| last tap delay under mismatch | at most 200 ns | 52.9 to 154.4 ns | tt, ss_cold, ff_hot, 32 samples each | schematic |
 | first tap delay | at least 1 ns | 4.58 to 5.33 ns, and 4.82 ns at ff_hot with VDDD 1.32 V | every corner | schematic |
-| bias static current | at most 4 uA | 3.39 to 3.47 uA | every corner | schematic |
+| bias static current | at most 4 uA | 3.40 to 3.48 uA | every corner | schematic |
 | latch offset sigma over pair difference sigma (goal) | at most 0.05 | 0.010, 0.008 and 0.012 | tt, ss_cold, ff_hot, 32 samples each | schematic latch |
 | IREF open: bits left unmasked | 0 | 0 (MASK 0xFFFF) | tt, no mismatch | extracted core |
 | IREF open: slice clocks high during the screen | 0 | 0 | tt, no mismatch | extracted core |
-| IREF open: analog power during the screen | at most 20 uW | 0.131 uW | tt, no mismatch | extracted core |
+| IREF open: analog power during the screen | at most 20 uW | 0.134 uW | tt, no mismatch | extracted core |
 | abort in the plus phase: slice clocks high afterwards | 0 | 0 | tt, no mismatch | extracted core |
-| abort in the plus phase: idle VDDA current | at most 100 nA | 96.3 nA | tt, no mismatch | extracted core |
+| abort in the plus phase: idle VDDA current | at most 100 nA | 98.5 nA | tt, no mismatch | extracted core |
 
-The same run printed a latch offset sigma of 2.34, 2.29 and 2.63 nA against a pair difference sigma of 243, 273 and 217 nA at tt, ss_cold and ff_hot. The planted faults `margin_drain_switch` (failing `decide_margin`) and `layout_one_sided_ties` (failing `make layout-rules`) were both caught. One die's ID follows it across corners: sample 1 reads ID 0x2ED7 with MASK 0x5000 at all three corners, and sample 2 reads ID 0x70A0 with MASK 0x0801 at tt and ss_cold and ID 0x7080 with MASK 0x0861 at ff_hot, where bits 5 and 6 are masked as well.
+The same run printed a latch offset sigma of 2.34, 2.30 and 2.63 nA against a pair difference sigma of 242, 273 and 217 nA at tt, ss_cold and ff_hot. The planted faults `margin_drain_switch` (failing `decide_margin`) and `layout_one_sided_ties` (failing `make layout-rules`) were both caught. One die's ID follows it across corners: sample 1 reads ID 0x08D2 with MASK 0x2204 at all three corners, and sample 2 reads ID 0x9521 with MASK 0x2244 at tt, MASK 0x2240 at ss_cold, and ID 0x9421 with MASK 0x2344 at ff_hot, where bit 8 is masked as well.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
-| `top` | 6 | 2,605 to 2,887 | 16,507 |
-| `core_flips` | 96 | 101 to 135 | 11,292 |
-| `slice_screen` | 256 | 8 to 14 | 2,439 |
-| `top_abort` | 1 | 1,378 | 1,378 |
-| `margin_in_place` | 3 | 228 to 239 | 699 |
-| `top_iref_absent` | 1 | 617 | 617 |
-| `slice_screen_real_bias` | 16 | 37 to 39 | 613 |
-| `last_tap` | 96 | 4 to 10 | 498 |
-| `latch_offset` | 96 | 3 | 266 |
-| `margin_reference` | 384 | 0 to 1 | 193 |
-| `bias_op` | 3 | 47 to 49 | 144 |
-| `margin_drain_switch` fault, `slice_decide` | 3 | 32 to 39 | 108 |
-| `slice_decide` | 3 | 31 to 39 | 104 |
-| `delay_taps` | 5 | 16 to 17 | 82 |
-| `core4_decide` | 3 | 14 to 16 | 46 |
+| `top` | 6 | 2,816 to 3,158 | 17,933 |
+| `core_flips` | 96 | 102 to 142 | 11,987 |
+| `slice_screen` | 256 | 9 to 14 | 2,517 |
+| `top_abort` | 1 | 1,450 | 1,450 |
+| `margin_in_place` | 3 | 260 to 271 | 794 |
+| `top_iref_absent` | 1 | 624 | 624 |
+| `slice_screen_real_bias` | 16 | 43 to 48 | 721 |
+| `last_tap` | 96 | 5 to 9 | 600 |
+| `latch_offset` | 96 | 4 to 5 | 371 |
+| `margin_reference` | 384 | 0 to 1 | 233 |
+| `bias_op` | 3 | 55 to 57 | 170 |
+| `margin_drain_switch` fault, `slice_decide` | 3 | 38 to 45 | 123 |
+| `slice_decide` | 3 | 38 to 46 | 127 |
+| `delay_taps` | 5 | 17 to 19 | 91 |
+| `core4_decide` | 3 | 14 to 15 | 44 |
 
-Against the last run on the schematic core (4,652 s and 33,026 CPU seconds), the screen power rose from 9.08 and 12.10 uW to 15.94 and 17.53 uW, because the latch's second-stage tail conducts until the extracted DP and DN have fallen, and the in-place margin of slot 15 fell from 0.927 to 0.979 to 0.863 to 0.972. The design failure notes give the cause of the power rise and the longer latch tail that answers it, and the coupling onto VBM that first took slot 15 to 0.868 at tt. What takes slot 15 lower than on the schematic now has not been traced further.
+Against the last run on the schematic core (4,652 s and 33,026 CPU seconds), the screen power rose from 9.08 and 12.10 uW to 15.65 and 19.44 uW, because the latch's second-stage tail conducts until the extracted DP and DN have fallen, and the in-place margin of slot 15 fell from 0.927 to 0.979 to 0.863 to 0.971. The design failure notes give the cause of the power rise and the longer latch tail that answers it, and the coupling onto VBM that first took slot 15 to 0.868 at tt. What takes slot 15 lower than on the schematic now has not been traced further. Two rows are met with little room. The screen power of sample 2 at tt is 0.56 uW under its limit, and this run, whose margin unit diodes are twenty instances where the run before had one, draws other dies than that run, which read 15.94 and 17.53 uW. The idle current after an abort is 1.5 nA under its limit, against 96.3 nA in the run before.
 
 Outside CI, `make equal-supplies` runs the whole circuit at the two equal-supply ends and `make top-faults` runs an abort and restart beside the undisturbed screen. doc/crossings.md holds a `make crossings` run of the schematic core before it was drawn, in which every row was met at all eight crossings. doc/equal_supplies.md holds a run made before the reference check's enable became a NOR gate with BIAS_EN, and doc/top_faults.md a run of the earlier restart deck before the check existed. `signoff/pending` lists those three records to renew.
 

@@ -54,7 +54,7 @@ The schematic of the slice carried 1 fF on DP and DN before the core was drawn. 
 
 ## Simulation cost
 
-The extracted core adds 1,332 fF of wiring in 811 capacitors to every simulation that holds it. `signoff sim signoff/mooring_id.toml core_flips --corner tt --samples 2` took 109.9 and 108.6 CPU seconds a run on the schematic core and 135.6 and 133.8 s on the extracted core, about 24 % more. The first 14 us of the whole-circuit deck `top` at tt, without mismatch, took 351.6 CPU seconds on the schematic core and 367.2 s on the extracted one, about 4 % more, since the four cores are a small part of the circuit. Both comparisons were run on the layout before VBC and VBM were shielded and the latch tail lengthened, which had about 84 fF less wiring than the final one. In the sign-off run of the final layout a `core_flips` run took 101 to 135 CPU seconds and a whole-circuit `top` run 2,605 to 2,887 s, eight runs at a time. The last sign-off run on the schematic core took 2,862 to 3,118 s a `top` run on another day of the same shared machine, so only the paired runs above compare the two netlists. The sign-off run's figures for every bench are in the README.
+The extracted core adds 1,332 fF of wiring in 811 capacitors to every simulation that holds it. `signoff sim signoff/mooring_id.toml core_flips --corner tt --samples 2` took 109.9 and 108.6 CPU seconds a run on the schematic core and 135.6 and 133.8 s on the extracted core, about 24 % more. The first 14 us of the whole-circuit deck `top` at tt, without mismatch, took 351.6 CPU seconds on the schematic core and 367.2 s on the extracted one, about 4 % more, since the four cores are a small part of the circuit. Both comparisons were run on the layout before VBC and VBM were shielded and the latch tail lengthened, which had about 84 fF less wiring than the final one. In the sign-off run of the final layout a `core_flips` run took 102 to 142 CPU seconds and a whole-circuit `top` run 2,816 to 3,158 s, eight runs at a time. The last sign-off run on the schematic core took 2,862 to 3,118 s a `top` run on another day of the same shared machine, so only the paired runs above compare the two netlists. The sign-off run's figures for every bench are in the README.
 
 ## Rules measured by the project
 
