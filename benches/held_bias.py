@@ -12,6 +12,11 @@ CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.M | re.S | re.I)
 HELD = re.compile(r"^held (\w+) = (\S+)$", re.M)
 CPU = re.compile(r"^ngspice cpu seconds = (\S+)$", re.M)
 NOISE = re.compile(r"^noise_na = (\S+)$", re.M)
+MODEL_SOURCES = (ROOT / "model" / "slice_model.sv", BENCHES / "model_screen.sv")
+MODEL_INPUTS = ("difference_na", "margin_plus_na", "margin_minus_na", "offset_na", "noise_na")
+MEASURE = re.compile(r"^\.meas\b.*\n", re.M | re.I)
+PARAMETERS = ("noise_na", "cgu_na", "difference_na", "margin_plus_na", "margin_minus_na", "threshold_gain_na",
+              "offset_na")
 
 
 class SimulationError(RuntimeError):
@@ -55,14 +60,40 @@ def operating_point_deck(bench, folder):
     return deck(f"{bench} bias point", elements + f".include {BENCHES / (bench + '_point.spice')}\n")
 
 
-def run(name, text, folder):
+def parameter_deck(bench, *before):
+    """The bench's elements with slice_parameters.spice after them, which brings its own clock and margin selects in
+    place of the bench's. Its extra devices come last, so the slice keeps the draw that it has in the screen."""
+    elements = MEASURE.sub("", CONTROL.sub("", body(bench)))
+    for source in ("vck", "vmp", "vmn"):
+        elements, count = re.subn(rf"^{source} .*\n", "", elements, flags=re.M | re.I)
+        if count != 1:
+            raise SimulationError(f"{bench} has {count} sources named {source}, not one")
+    return elements + "".join(before) + f".include {BENCHES / 'slice_parameters.spice'}\n"
+
+
+def model_parameters(log):
+    """The model's parameters that a parameter run printed, in nA."""
+    found = {}
+    for name in PARAMETERS:
+        values = re.findall(rf"^{name} = (\S+)$", log, re.M)
+        if len(values) != 1:
+            raise SimulationError(f"the parameter run printed {name} {len(values)} times, not once")
+        value = float(values[0])
+        if not math.isfinite(value):
+            raise SimulationError(f"the parameter run printed {name} = {values[0]}")
+        found[name] = value
+    return found
+
+
+def run(name, text, folder, echo=True):
     path = folder / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "ROOT": str(ROOT)})
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    print(log, flush=True)
+    if echo:
+        print(log, flush=True)
     if result.returncode != 0 or re.search(r"timestep too small|^error|simulation interrupted", log, re.I | re.M):
         raise SimulationError(f"ngspice failed on {path.name}")
     seconds = CPU.findall(log)
@@ -91,18 +122,25 @@ def held_values(log):
     return held
 
 
-def held_screen(bench, folder):
-    """The operating point of this draw, then the screen on sources held at it. Returns the screen's log and the CPU
-    seconds of both."""
-    log, point_seconds = run("point", operating_point_deck(bench, folder), folder)
+def held_point(bench, folder, name="point"):
+    """The operating point of this draw, written as held values for the decks that follow. Returns their file and
+    the CPU seconds."""
+    log, seconds = run(name, operating_point_deck(bench, folder), folder)
     held = held_values(log)
 
     # The held values enter the screen as parameters, and as control variables for a later alterparam.
     values = folder / "held_values.spice"
     values.write_text("".join(f".param held_{name} = {value}\n" for name, value in held.items()) + ".control\n"
                       + "".join(f"set held_{name} = {value}\n" for name, value in held.items()) + ".endc\n")
+    return values, seconds
+
+
+def held_screen(bench, folder):
+    """The operating point of this draw, then the screen on sources held at it. Returns the screen's log, the CPU
+    seconds of both and the file of held values."""
+    values, point_seconds = held_point(bench, folder)
     log, screen_seconds = run("screen", deck(bench, body(bench), values), folder)
-    return log, point_seconds + screen_seconds
+    return log, point_seconds + screen_seconds, values
 
 
 def held_noise(log):
@@ -129,6 +167,24 @@ def bias_block_deck(bench, noise_na):
     return deck(f"{bench} on the bias block", elements + f".include {BENCHES / 'bias_fixture.spice'}\n")
 
 
+def model_screen(parameters, seed, folder):
+    """The model of the same instance through the screen's 24 decisions in Icarus. Writes what it printed to
+    model.txt."""
+    program = folder / "model_screen.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, MODEL_SOURCES)],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
+        raise SimulationError(f"iverilog failed on the model screen: {compiled.stdout}{compiled.stderr}")
+
+    arguments = [f"+{name}={parameters[name]:.6f}" for name in MODEL_INPUTS]
+    result = subprocess.run(["vvp", "-n", str(program), *arguments, f"+seed={seed}"], cwd=folder, capture_output=True,
+                            text=True)
+    (folder / "model.txt").write_text(result.stdout)
+    print(result.stdout + result.stderr, flush=True)
+    if result.returncode != 0 or result.stderr.strip():
+        raise SimulationError("the model screen failed")
+
+
 def post(name):
     result = subprocess.run([sys.executable, "-m", "readout.post", name], cwd=ROOT)
     if result.returncode != 0:
@@ -137,7 +193,14 @@ def post(name):
 
 def main(bench, real_bias=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    log, seconds = held_screen(bench, folder)
+    log, seconds, values = held_screen(bench, folder)
+
+    # the model of the same draw, from its own parameters, through the same decisions
+    if bench == "slice_screen" and not real_bias:
+        text = deck(f"{bench} model parameters", parameter_deck(bench), values)
+        parameter_log, parameter_seconds = run("parameters", text, folder)
+        seconds += parameter_seconds
+        model_screen(model_parameters(parameter_log), int(os.environ["SIGNOFF_SEED"]), folder)
 
     # the same draw and seeded noise once more with the bias block in place of the held sources
     if real_bias:

@@ -30,10 +30,25 @@ def first_skew(waves):
     return (falls[1][0] - falls[0][0]) * 1e9
 
 
+def model_bit():
+    path = folder() / "model.txt"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise waveform.WaveformError(f"cannot read {path}: {error}") from None
+    return screen.judge(screen.model_decisions(text.rstrip("\n")))
+
+
 def slice_screen():
+    """The transistor bit and mask, and whether the model of the same instance gives another bit where the
+    transistors leave it unmasked."""
     bit = slice_bit(waveform.read(folder() / "screen.txt"))
+    model = model_bit()
     print(f"bit = {bit.value}")
     print(f"masked = {int(bit.masked)}")
+    print(f"model_bit = {model.value}")
+    print(f"model_masked = {int(model.masked)}")
+    print(f"disagree = {int(not bit.masked and model.value != bit.value)}")
 
 
 def slice_screen_real_bias():

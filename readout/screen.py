@@ -1,10 +1,12 @@
 import dataclasses
 import itertools
+import re
 
 from . import waveform
 
 DECISIONS = 24
 PHASES = ("zero", "plus", "minus")
+MODEL_DECISION = re.compile(r"decision (\d+) q ([01]) resolved ([01]) reset ([01])")
 
 
 @dataclasses.dataclass
@@ -40,6 +42,20 @@ def decisions(waves, supply, clock, q, v, period, guard=2e-9):
         decided = waveform.level(waveform.value_at(waves, q, fall - guard), supply) if resolved == 1 else None
         reset = waveform.level(waveform.value_at(waves, v, fall + period / 2 - guard), supply)
         found.append(Decision(decided, resolved, reset))
+    return found
+
+
+def model_decisions(text):
+    """The decisions that the model screen printed, a line each."""
+    found = []
+    for line in text.splitlines():
+        match = MODEL_DECISION.fullmatch(line)
+        if match is None:
+            raise waveform.WaveformError(f"the model screen printed an unexpected line: {line!r}")
+        index, q, resolved, reset = map(int, match.groups())
+        if index != len(found):
+            raise waveform.WaveformError(f"the model screen printed decision {index} in place of {len(found)}")
+        found.append(Decision(q if resolved == 1 else None, resolved, reset))
     return found
 
 
