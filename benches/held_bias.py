@@ -14,9 +14,11 @@ CPU = re.compile(r"^ngspice cpu seconds = (\S+)$", re.M)
 NOISE = re.compile(r"^noise_na = (\S+)$", re.M)
 MODEL_SOURCES = (ROOT / "model" / "slice_model.sv", BENCHES / "model_screen.sv")
 MODEL_INPUTS = ("difference_na", "margin_plus_na", "margin_minus_na", "offset_na", "noise_na")
+TYPICAL = ("tt", 1.2, 27.0)
+TYPICAL_INCLUDES = (f".include {BENCHES / 'typical_corner.spice'}\n", f".include {BENCHES / 'typical_held.spice'}\n")
 MEASURE = re.compile(r"^\.meas\b.*\n", re.M | re.I)
 PARAMETERS = ("noise_na", "cgu_na", "difference_na", "margin_plus_na", "margin_minus_na", "threshold_gain_na",
-              "offset_na")
+              "reference_na", "offset_na")
 
 
 class SimulationError(RuntimeError):
@@ -46,7 +48,7 @@ def drawn_nodes(text):
     return re.sub(r"(?i)(?<![\w.])(xcore\.)((?:x\w*\.)+)", lambda match: match[1] + match[2].replace(".", "_"), text)
 
 
-def operating_point_deck(bench, folder):
+def operating_point_deck(bench, folder, point=None):
     """The bench's own elements with the bias block added after them, and its operating points in place of its analyses.
 
     The bias instance comes last so that every device of the bench draws the same mismatch here as in the screen,
@@ -57,7 +59,7 @@ def operating_point_deck(bench, folder):
 
     elements = CONTROL.sub("", body(bench))
     elements = re.sub(r"^\.include (\S+)\n", keep, elements, flags=re.M)
-    return deck(f"{bench} bias point", elements + f".include {BENCHES / (bench + '_point.spice')}\n")
+    return deck(f"{bench} bias point", elements + f".include {BENCHES / (point or bench + '_point.spice')}\n")
 
 
 def parameter_deck(bench, *before):
@@ -122,10 +124,10 @@ def held_values(log):
     return held
 
 
-def held_point(bench, folder, name="point"):
+def held_point(bench, folder, point=None):
     """The operating point of this draw, written as held values for the decks that follow. Returns their file and
     the CPU seconds."""
-    log, seconds = run(name, operating_point_deck(bench, folder), folder)
+    log, seconds = run("point", operating_point_deck(bench, folder, point), folder)
     held = held_values(log)
 
     # The held values enter the screen as parameters, and as control variables for a later alterparam.
@@ -185,6 +187,59 @@ def model_screen(parameters, seed, folder):
         raise SimulationError("the model screen failed")
 
 
+def at_typical():
+    corner = (os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    return corner == TYPICAL
+
+
+def model_params(folder):
+    """The model's parameters of one slice_screen instance at this corner, and at typical with the same draw, and
+    the part of the drift of dI that does not scale with the pair's gm/I.
+
+    In weak inversion the log ratio of the pair currents is a current-factor difference less a threshold difference
+    times gm/I. The threshold part grows at the cold corner and shrinks at the hot one without changing sign, so the
+    typical log ratio is scaled by the ratio of gm/I of a mismatch-free device at the two points. What is left is the
+    current-factor part that does not follow gm/I, and it is taken back to a current at the corner's I_C."""
+    typical = at_typical()
+    values, seconds = held_point("slice_screen", folder, None if typical else "core_flips_point.spice")
+    text = deck("model_params at the corner", parameter_deck("slice_screen"), values)
+    log, corner_seconds = run("parameters", text, folder, echo=False)
+    corner = model_parameters(log)
+    seconds += corner_seconds
+
+    if typical:
+        reference = corner
+    else:
+        text = deck("model_params at typical", parameter_deck("slice_screen", *TYPICAL_INCLUDES), values)
+        log, typical_seconds = run("parameters_typical", text, folder, echo=False)
+        reference = model_parameters(log)
+        seconds += typical_seconds
+
+    scale = gm_per_current(corner) / gm_per_current(reference)
+    drift = corner["cgu_na"] * (log_ratio(corner) - scale * log_ratio(reference))
+    margin = (corner["margin_plus_na"] + corner["margin_minus_na"]) / 2
+    for name in PARAMETERS:
+        print(f"{name} = {corner[name]:.4f}")
+    print(f"typical_cgu_na = {reference['cgu_na']:.4f}")
+    print(f"typical_difference_na = {reference['difference_na']:.4f}")
+    print(f"gm_per_current_scale = {scale:.5f}")
+    print(f"drift_na = {drift:.4f}")
+    print(f"drift_per_margin = {abs(drift) / margin:.5f}")
+    return seconds
+
+
+def gm_per_current(parameters):
+    return parameters["threshold_gain_na"] / parameters["reference_na"]
+
+
+def log_ratio(parameters):
+    """ln(I1 / I2) of the pair, from its mean current and difference."""
+    mean, difference = parameters["cgu_na"], parameters["difference_na"]
+    if abs(difference) >= 2 * mean:
+        raise SimulationError(f"a pair device carries no current: mean {mean} nA, difference {difference} nA")
+    return math.log((mean + difference / 2) / (mean - difference / 2))
+
+
 def post(name):
     result = subprocess.run([sys.executable, "-m", "readout.post", name], cwd=ROOT)
     if result.returncode != 0:
@@ -193,6 +248,10 @@ def post(name):
 
 def main(bench, real_bias=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
+    if bench == "model_params":
+        print(f"ngspice cpu seconds = {model_params(folder):.1f}")
+        return
+
     log, seconds, values = held_screen(bench, folder)
 
     # the model of the same draw, from its own parameters, through the same decisions
@@ -216,7 +275,7 @@ def main(bench, real_bias=False):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("slice_screen", "core_flips"))
+    parser.add_argument("bench", choices=("slice_screen", "core_flips", "model_params"))
     parser.add_argument("--real-bias", action="store_true",
                         help="screen the draw again on the bias block and compare bits and masks")
     arguments = parser.parse_args()

@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -129,3 +130,70 @@ def test_core_nodes_take_the_drawn_form_on_the_extracted_core(held_bias, tmp_pat
 def test_a_flat_node_outside_the_core_does_not_count_as_drawn(held_bias, tmp_path):
     (tmp_path / "cells.spice").write_text(SCHEMATIC_CORE + DRAWN_CORE.split(".ends core4\n")[1])
     assert "xcore.xs0.dp 0" in held_bias.body("core_flips")
+
+
+# model parameters of the screened instance
+
+PARAMETER_LOG = """noise_na = 1.35294
+cgu_na = 123.132
+difference_na = -62.9879
+margin_plus_na = 39.2114
+margin_minus_na = 25.4032
+threshold_gain_na = 3.41789
+reference_na = 120.5
+offset_na = -0.918124
+ngspice cpu seconds = 2.5
+"""
+
+
+def test_parameter_deck_keeps_the_screen_devices_in_order_before_its_own(held_bias):
+    screen = held_bias.deck("slice_screen", held_bias.body("slice_screen"))
+    parameters = held_bias.deck("slice_screen", held_bias.parameter_deck("slice_screen"))
+    own = f".include {held_bias.BENCHES / 'slice_parameters.spice'}"
+    assert devices(parameters) == devices(screen) + [own]
+
+
+def test_parameter_deck_brings_its_own_clock_and_margin_selects(held_bias):
+    parameters = held_bias.parameter_deck("slice_screen")
+    assert ".control" not in parameters
+    assert ".meas" not in parameters
+    assert not re.search(r"^(vck|vmp|vmn) ", parameters, re.M)
+    own = (held_bias.BENCHES / "slice_parameters.spice").read_text()
+    assert all(re.search(rf"^{source} ", own, re.M) for source in ("vck", "vmp", "vmn"))
+
+
+def test_typical_parameters_switch_the_corner_before_the_analyses(held_bias):
+    parameters = held_bias.parameter_deck("slice_screen", *held_bias.TYPICAL_INCLUDES)
+    assert parameters.index("typical_corner.spice") < parameters.index("typical_held.spice")
+    assert parameters.index("typical_held.spice") < parameters.index("slice_parameters.spice")
+
+
+def test_model_parameters_are_read_once_each(held_bias):
+    found = held_bias.model_parameters(PARAMETER_LOG)
+    assert found["offset_na"] == pytest.approx(-0.918124)
+    assert set(found) == set(held_bias.PARAMETERS)
+
+
+@pytest.mark.parametrize("log", [
+    PARAMETER_LOG.replace("offset_na = -0.918124\n", "the flip lies above the searched range\n"),
+    PARAMETER_LOG + "difference_na = 4\n",
+    PARAMETER_LOG.replace("-62.9879", "nan"),
+], ids=["unprinted", "twice", "nan"])
+def test_incomplete_model_parameters_fail(held_bias, log):
+    with pytest.raises(held_bias.SimulationError):
+        held_bias.model_parameters(log)
+
+
+def test_log_ratio_of_the_pair(held_bias):
+    parameters = {"cgu_na": 100.0, "difference_na": 50.0}
+    assert held_bias.log_ratio(parameters) == pytest.approx(math.log(125 / 75))
+    with pytest.raises(held_bias.SimulationError):
+        held_bias.log_ratio({"cgu_na": 100.0, "difference_na": -200.0})
+
+
+def test_pure_threshold_drift_leaves_nothing(held_bias):
+    def pair(ratio, mean):
+        return {"cgu_na": mean, "difference_na": 2 * mean * (ratio - 1) / (ratio + 1)}
+    typical, corner = pair(math.exp(0.2), 120.0), pair(math.exp(0.26), 90.0)
+    assert 0.26 - 1.3 * held_bias.log_ratio(typical) == pytest.approx(0)
+    assert held_bias.log_ratio(corner) == pytest.approx(0.26)

@@ -87,6 +87,40 @@ def test_differing_decisions_compare_value_resolution_and_reset():
         screen.differing([clean], [clean, clean])
 
 
+# model screen
+
+def model_screen(values, plus=None, minus=None):
+    """The printout of a model screen whose zero, plus and minus phases decide as given."""
+    phases = [values] * 8 + [plus if plus is not None else values] * 8 + [minus if minus is not None else values] * 8
+    return "\n".join(f"decision {k} q {q} resolved 1 reset 0" for k, q in enumerate(phases))
+
+
+def test_model_screen_that_follows_no_margin_is_a_clean_bit():
+    bit = screen.judge(screen.model_decisions(model_screen(1)))
+    assert (bit.value, bit.masked) == (1, False)
+
+
+def test_model_screen_that_follows_the_margin_is_masked():
+    bit = screen.judge(screen.model_decisions(model_screen(1, minus=0)))
+    assert (bit.value, bit.masked) == (1, True)
+
+
+def test_model_decision_never_resolved_is_masked():
+    text = model_screen(0).replace("decision 3 q 0 resolved 1", "decision 3 q 1 resolved 0")
+    assert screen.judge(screen.model_decisions(text)).masked
+
+
+@pytest.mark.parametrize("text", [
+    model_screen(1) + "\nFATAL: +seed is missing",
+    model_screen(1).replace("decision 5 ", "decision 6 "),
+    model_screen(1).replace("q 1", "q x", 1),
+    "",
+], ids=["extra line", "out of order", "unknown value", "empty"])
+def test_garbled_model_screen_fails(text):
+    with pytest.raises(waveform.WaveformError):
+        screen.judge(screen.model_decisions(text))
+
+
 # held screen against the bias block
 
 

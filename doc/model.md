@@ -1,0 +1,32 @@
+# Slice model
+
+The real-number model of a bit slice is model/slice_model.sv. At each rising edge of CK it decides
+
+Q = (dI + s Im - Ioff + n > 0)
+
+where dI is the current of M1 less that of M2, Im is the margin current of the leg that MP or MN selects (s is +1 with MP high, -1 with MN high and 0 otherwise), Ioff is the imbalance at which the latch alone flips, and n is a fresh draw from a normal distribution of the noise sigma. V rises a resolve time after CK rises and falls a reset time after CK falls. All currents are in nA.
+
+| Input | Meaning | Taken from |
+|---|---|---|
+| `difference_na` | dI, I(M1) - I(M2) | operating point of the slice with CK high, MP and MN low, DP and DN held at VDDA - 0.375 V |
+| `margin_plus_na` | Im of the MP leg, added to dI | the same operating point with MP high, less dI |
+| `margin_minus_na` | Im of the MN leg, taken from dI | dI less the same operating point with MN high |
+| `offset_na` | Ioff | bisection on the latch between two mismatch-free sinks, as in `latch_offset` |
+| `noise_na` | sigma of n | .noise of a copy of the current generation unit, integrated to 16 MHz |
+| `seed` | noise stream | the sample's seed |
+
+Each draw of n mixes the seed with the number of draws made so far (SplitMix64, then Box-Muller), so an instance's noise depends on its seed alone.
+
+## Parameter extraction
+
+benches/slice_parameters.spice extracts the parameters of the slice under test in its own ngspice run. The run holds every device of the bench in the same order as the screen, so the kit draws the same mismatch for each, and its own devices come after them. The slice's clock and margin selects are replaced by sources that are high in an operating point and step once in a transient.
+
+The operating points hold DP and DN at the drain voltage of the middle of a decision through a 1 Ohm path. For the latch offset that path is raised to 1 TOhm, the slice's own pair is turned off by taking VBC to ground, and two mismatch-free sinks at the draw's held VBC discharge DP and DN instead. The gate imbalance of the sinks is bisected eight times within 10 mV, and the sinks' current difference at the final imbalance is read with the drains held again. A decision is read 400 ns after CK rises, because a die with a low VBC takes up to 200 ns. A step left unresolved, or a flip outside the searched range, leaves `offset_na` unprinted and fails the sample.
+
+## Beside the transistor screen
+
+`slice_screen` runs the parameter extraction on each of its 256 instances after the transistor screen's operating point. The model of the same instance then runs the same 24 decisions in Icarus (benches/model_screen.sv), and the bit and mask are judged by the same rule as the transistor screen. `disagree` is 1 when the transistors leave the bit unmasked and the model's bit differs, so the specification's model_disagreement is the share of all instances that do so, and model_masked is the transistors' masked share.
+
+## Drift between corners
+
+`model_params` extracts the parameters of 32 instances at each corner, and again at typical with the same draw, the rest of the typical corner and the typical operating point of the bias block. In weak inversion the log ratio of the pair currents is the current-factor difference less the threshold difference times gm/I. The threshold part grows at the cold corner and shrinks at the hot one without changing sign, and it never flips a bit. The typical log ratio is therefore scaled by the ratio of gm/I of a mismatch-free device at the corner and at typical, and what is left is taken back to a current at the corner's I_C. That part is printed as `drift_na`, and `drift_per_margin` divides it by the mean of the instance's two margins at the corner. The project's row model_drift holds it within 0.5 Im at ss_cold and ff_hot, and model_offset_sigma holds the sigma of Ioff at typical within 6.7 nA, the 0.05 sigma(dI) of decide_offset.
