@@ -122,10 +122,10 @@ def held_values(log):
     return held
 
 
-def held_point(bench, folder, name="point"):
+def held_point(bench, folder, name="point", echo=True):
     """The operating point of this draw, written as held values for the decks that follow. Returns their file and
     the CPU seconds."""
-    log, seconds = run(name, operating_point_deck(bench, folder), folder)
+    log, seconds = run(name, operating_point_deck(bench, folder), folder, echo)
     held = held_values(log)
 
     # The held values enter the screen as parameters, and as control variables for a later alterparam.

@@ -567,3 +567,15 @@ Slice screen stops with the longer tail
 With the 3.2 um tail, two of the 256 ``slice_screen`` runs at tt (samples 84 and 115) stopped with a time step too small at node ``vbc`` as the latch regenerated, and with the damped rule of ``core_flips`` (``xmu`` 0.4) two others did (samples 8 and 191). A copy of sample 8 that saved the latch nodes showed an ordinary decision up to the stop. At the clock edge the tail's channel charge drove its drain T to -1.26 V for about a nanosecond, since T floats near 0.24 V between decisions, but the run stopped about 80 ns later, as OA rose. ``slice_screen`` now integrates with Gear's method, with which all 256 runs completed, at about 16 % more CPU time (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice).
 
 The next ``.ci/run`` on a fresh clone met ``screen_power`` and every other row outside ``signoff/pending``, and every whole-circuit, ``slice_screen`` and ``core_flips`` run in it completed, as the README's results record.
+
+Slice model delays read as zero
+-------------------------------
+
+The slice model first gave its resolve and reset delays as header parameters with time literals as defaults, 60 ns and 10 ns. Icarus Verilog 13 reads such a default as zero, with no warning, while the same literal keeps its value in an override, a localparam or a parameter in the module's body. Every model slice therefore raised V at the rising edge of its clock and lowered it at the falling edge. The model screen did not show it, because it reads Q and V 2 ns before each edge. The defaults are now plain numbers in the 1 ns time unit of the model's files, and in the model of the whole macro, whose delay line takes its defaults the same way, CK15 rises 77 ns after DECIDE and V15 60 ns after CK15.
+
+A pair spread from the slope alone
+----------------------------------
+
+``model_hd`` first took the spread of the pair difference as the square root of two times the root sum of squares of one device's terms, each the kit's sigma times the slope of the current at the drawn device. With a threshold gain of 4.62 nA/mV and a threshold sigma of 27.9 mV that gave 184 nA at tt, against 242 nA from ``latch_offset`` over 32 samples. The length term of the 130 nm device was 9.9 nA and the width term -8.8 nA, too small to explain the gap. The pair runs in weak inversion, where the current is exponential in the threshold, and a threshold draw of 0.71 in the log of the current makes the current log-normal, with a mean and a sigma above those of the slope. A trial deck of 2,048 pair devices with the kit's mismatch at tt, kept outside the project, read a mean current of 225 nA against 181 nA for the drawn device, a sigma of 0.710 in the log, and a sigma of 238 nA over 1,024 pair differences.
+
+``model_hd`` now sweeps the threshold of a mismatch-free copy over six sigma either side and averages the current over the normal draw. That gives 160 nA a device in place of 129 nA, and 227 nA for the pair, 5 % under the trial and 6 % under ``latch_offset``. The model still draws the difference from a normal of that sigma, whose density at zero is lower than that of the log-normal difference. Counted without noise, 18 % of the trial's pair differences lie within the code-3 margin of the offset, against 12.5 % of the normal, and the model masks 13.8 % of its bits with its noise.

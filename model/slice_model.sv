@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
+// Icarus reads a time literal given as the default of a header parameter as zero, so the defaults are plain numbers
+// in the 1 ns time unit.
 module slice_model #(
-    parameter realtime ResolveTime = 60ns,
-    parameter realtime ResetTime = 10ns
+    parameter realtime ResolveTime = 60.0,
+    parameter realtime ResetTime = 10.0
 ) (
     input  logic        ck,
     input  logic        mp,

@@ -1,0 +1,118 @@
+`timescale 1ns / 1ps
+
+module model_hd;
+
+  parameter int Dies = 128;
+
+  localparam realtime Period = 1000ns;
+  localparam realtime Timeout = 200us;
+  localparam int Slices = 16;
+  localparam logic [63:0] Golden = 64'h9E3779B97F4A7C15;
+  localparam real TwoPi = 6.283185307179586;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        en = 1'b0;
+  logic [2:0]  trim = 3'd3;
+
+  real         difference_na;
+  real         sigma_difference_na;
+  real         margin_plus_na;
+  real         margin_minus_na;
+  real         offset_na;
+  real         noise_na;
+  logic [63:0] base_seed;
+  bit          drawn = 1'b0;
+
+  logic [Dies-1:0]       valid;
+  logic [Dies-1:0][15:0] ids;
+  logic [Dies-1:0][15:0] masks;
+
+  always #(Period / 2) clk = ~clk;
+
+  function automatic real required(input string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value))
+      $fatal(1, "+%s is missing", name);
+    return value;
+  endfunction
+
+  // SplitMix64 on the base seed and a count, so that each draw depends on its index alone
+  function automatic logic [63:0] mixed(input logic [63:0] count);
+    logic [63:0] z;
+    z = base_seed + count * Golden;
+    z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+    z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+    return z ^ (z >> 31);
+  endfunction
+
+  function automatic real uniform(input logic [63:0] count);
+    return (real'(mixed(count) >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real normal(input int index);
+    real radius;
+    radius = $sqrt(-2.0 * $ln(uniform(64'(2 * index + 1))));
+    return radius * $cos(TwoPi * uniform(64'(2 * index + 2)));
+  endfunction
+
+  // one model of the macro a die, each slice with its own difference and noise seed
+  for (genvar k = 0; k < Dies; k++) begin : die
+    logic [15:0] id;
+    logic [15:0] mask;
+    logic        sdo;
+    logic        id_valid;
+
+    mooring_id_model macro (.*);
+
+    assign valid[k] = id_valid;
+    assign ids[k] = id;
+    assign masks[k] = mask;
+
+    // The noise seeds take the counts after those of the differences, so no seed repeats a difference's draw.
+    initial begin
+      wait (drawn);
+      for (int i = 0; i < Slices; i++) begin
+        macro.difference_na[i] = difference_na + sigma_difference_na * normal(k * Slices + i);
+        macro.margin_plus_na[i] = margin_plus_na;
+        macro.margin_minus_na[i] = margin_minus_na;
+        macro.offset_na[i] = offset_na;
+        macro.noise_na[i] = noise_na;
+        macro.seed[i] = mixed(64'(2 * Dies * Slices + k * Slices + i + 1));
+      end
+    end
+  end
+
+  // reset, trigger and the start-up screen of every die at once
+  initial begin
+    difference_na = required("difference_na");
+    sigma_difference_na = required("sigma_difference_na");
+    margin_plus_na = required("margin_plus_na");
+    margin_minus_na = required("margin_minus_na");
+    offset_na = required("offset_na");
+    noise_na = required("noise_na");
+    if (!$value$plusargs("seed=%d", base_seed))
+      $fatal(1, "+seed is missing");
+    drawn = 1'b1;
+
+    // reset asserted ahead of the first clock edge, so that no unknown DECIDE reaches a slice
+    #(100ns) rst_n = 1'b0;
+    #(2.1us) rst_n = 1'b1;
+    #(3.1us) en = 1'b1;
+    wait (valid == '1);
+    #(Period);
+    if (valid !== '1)
+      $fatal(1, "ID_VALID fell on %0d dies", Dies - $countones(valid));
+    if ($isunknown({ids, masks}))
+      $fatal(1, "an ID or MASK bit is unknown");
+    for (int k = 0; k < Dies; k++)
+      $display("die %0d id %04h mask %04h", k, ids[k], masks[k]);
+    $finish(0);
+  end
+
+  initial begin
+    #(Timeout);
+    $fatal(1, "ID_VALID is high on %0d of %0d dies at %0t", $countones(valid), Dies, $realtime);
+  end
+
+endmodule

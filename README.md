@@ -115,7 +115,7 @@ The four-slice core is drawn by `layout/core4.py` from the kit's device cells, o
 | `make equal-supplies` | runs the whole circuit at ss_cold with both supplies at 1.08 V and at ff_hot with both at 1.32 V, two samples each, outside CI, and writes the results into doc/equal_supplies.md |
 | `make top-faults` | runs the whole circuit at tt through an abort and restart beside the undisturbed screen, two samples each, outside CI, and writes the results into doc/top_faults.md |
 
-The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, KLayout's Python in `$PYTHON_EXE` (by default /opt/eda/bin/python3) for the kit's device cells, Python 3 with NumPy, pytest and the klayout module, and `signoff`. `.ci/run` installs the Python packages into a virtual environment under build/venv, calls `make test`, and prints the ngspice CPU time of each bench and the wall time of the whole run.
+The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, KLayout's Python in `$PYTHON_EXE` (by default /opt/eda/bin/python3) for the kit's device cells, Python 3 with NumPy, Matplotlib, pytest and the klayout module, and `signoff`. `.ci/run` installs the Python packages into a virtual environment under build/venv, calls `make test`, and prints the ngspice CPU time of each bench and the wall time of the whole run.
 
 ## Files
 
@@ -123,6 +123,7 @@ The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog,
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
 | rtl/ | the controller in SystemVerilog |
+| model/ | the real-number models of a bit slice and of the whole macro in SystemVerilog |
 | benches/ | ngspice decks, the script that runs the screening benches with the bias block held at its operating point, and the scripts that write the regular decks |
 | readout/ | the bit-readout measurement that the benches' post scripts use |
 | layout/ | the script that draws the four-slice core, and the script that measures LU.b and the spacing beside wide metal on a built layout |
