@@ -124,10 +124,10 @@ def held_values(log):
     return held
 
 
-def held_point(bench, folder, point=None):
+def held_point(bench, folder, point=None, echo=True):
     """The operating point of this draw, written as held values for the decks that follow. Returns their file and
     the CPU seconds."""
-    log, seconds = run("point", operating_point_deck(bench, folder, point), folder)
+    log, seconds = run("point", operating_point_deck(bench, folder, point), folder, echo)
     held = held_values(log)
 
     # The held values enter the screen as parameters, and as control variables for a later alterparam.
