@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.M | re.S | re.I)
@@ -15,10 +17,12 @@ NOISE = re.compile(r"^noise_na = (\S+)$", re.M)
 MODEL_SOURCES = (ROOT / "model" / "slice_model.sv", BENCHES / "model_screen.sv")
 MODEL_INPUTS = ("difference_na", "margin_plus_na", "margin_minus_na", "offset_na", "noise_na")
 TYPICAL = ("tt", 1.2, 27.0)
+SWEEP_INCLUDE = f".include {BENCHES / 'gate_sweep.spice'}\n"
+HELD_PARAMETER = re.compile(r"^\.param held_(\w+) = (\S+)$", re.M)
 TYPICAL_INCLUDES = (f".include {BENCHES / 'typical_corner.spice'}\n", f".include {BENCHES / 'typical_held.spice'}\n")
 MEASURE = re.compile(r"^\.meas\b.*\n", re.M | re.I)
 PARAMETERS = ("noise_na", "cgu_na", "difference_na", "margin_plus_na", "margin_minus_na", "threshold_gain_na",
-              "reference_na", "offset_na")
+              "offset_na")
 
 
 class SimulationError(RuntimeError):
@@ -194,50 +198,71 @@ def at_typical():
 
 def model_params(folder):
     """The model's parameters of one slice_screen instance at this corner, and at typical with the same draw, and
-    the part of the drift of dI that does not scale with the pair's gm/I.
+    the part of the drift of dI that a threshold difference does not explain.
 
-    In weak inversion the log ratio of the pair currents is a current-factor difference less a threshold difference
-    times gm/I. The threshold part grows at the cold corner and shrinks at the hot one without changing sign, so the
-    typical log ratio is scaled by the ratio of gm/I of a mismatch-free device at the two points. What is left is the
-    current-factor part that does not follow gm/I, and it is taken back to a current at the corner's I_C."""
+    Each pair device's typical current is matched on a mismatch-free device's gate sweep at typical, which gives the
+    threshold shift that alone would explain it. The same shift on the corner's sweep gives the current that the
+    device would carry at the corner if it differed only in threshold. A threshold difference moves dI with gm/I,
+    more at the cold corner and less at the hot one, and never changes its sign, so only what is left is a drift
+    that can flip a bit. It comes mostly from the current-factor and length mismatch."""
     typical = at_typical()
     values, seconds = held_point("slice_screen", folder, None if typical else "core_flips_point.spice")
-    text = deck("model_params at the corner", parameter_deck("slice_screen"), values)
-    log, corner_seconds = run("parameters", text, folder, echo=False)
-    corner = model_parameters(log)
-    seconds += corner_seconds
+    held = {name: float(value) for name, value in HELD_PARAMETER.findall(values.read_text())}
 
-    if typical:
-        reference = corner
-    else:
-        text = deck("model_params at typical", parameter_deck("slice_screen", *TYPICAL_INCLUDES), values)
-        log, typical_seconds = run("parameters_typical", text, folder, echo=False)
-        reference = model_parameters(log)
-        seconds += typical_seconds
+    conditions = [("corner", (), held["vbc"])]
+    if not typical:
+        conditions.append(("typical", TYPICAL_INCLUDES, held["vbc_typical"]))
+    found = {}
+    for condition, before, gate in conditions:
+        text = deck(f"model_params at {condition}", parameter_deck("slice_screen", *before, SWEEP_INCLUDE), values)
+        log, run_seconds = run(f"parameters_{condition}", text, folder, echo=False)
+        sweep = folder / f"gate_sweep_{condition}.txt"
+        (folder / "gate_sweep.txt").replace(sweep)
+        found[condition] = model_parameters(log), gate_sweep(sweep), gate
+        seconds += run_seconds
+    corner, corner_sweep, corner_gate = found["corner"]
+    reference, typical_sweep, typical_gate = found.get("typical", found["corner"])
 
-    scale = gm_per_current(corner) / gm_per_current(reference)
-    drift = corner["cgu_na"] * (log_ratio(corner) - scale * log_ratio(reference))
+    # each device's typical current as a threshold shift, carried to the corner
+    predicted = []
+    for current in pair_currents(reference):
+        shift = typical_gate - numpy.interp(math.log(current), typical_sweep[1], typical_sweep[0])
+        predicted.append(math.exp(numpy.interp(corner_gate - shift, *corner_sweep)))
+    drift = corner["difference_na"] - (predicted[0] - predicted[1])
     margin = (corner["margin_plus_na"] + corner["margin_minus_na"]) / 2
+
     for name in PARAMETERS:
         print(f"{name} = {corner[name]:.4f}")
     print(f"typical_cgu_na = {reference['cgu_na']:.4f}")
     print(f"typical_difference_na = {reference['difference_na']:.4f}")
-    print(f"gm_per_current_scale = {scale:.5f}")
+    print(f"threshold_difference_na = {predicted[0] - predicted[1]:.4f}")
     print(f"drift_na = {drift:.4f}")
     print(f"drift_per_margin = {abs(drift) / margin:.5f}")
     return seconds
 
 
-def gm_per_current(parameters):
-    return parameters["threshold_gain_na"] / parameters["reference_na"]
-
-
-def log_ratio(parameters):
-    """ln(I1 / I2) of the pair, from its mean current and difference."""
+def pair_currents(parameters):
+    """I(M1) and I(M2) in nA, from the pair's mean current and difference."""
     mean, difference = parameters["cgu_na"], parameters["difference_na"]
-    if abs(difference) >= 2 * mean:
+    currents = (mean + difference / 2, mean - difference / 2)
+    if min(currents) <= 0:
         raise SimulationError(f"a pair device carries no current: mean {mean} nA, difference {difference} nA")
-    return math.log((mean + difference / 2) / (mean - difference / 2))
+    return currents
+
+
+def gate_sweep(path):
+    """Gate voltage against the log of the current in nA, rising, from the sweep that gate_sweep.spice wrote."""
+    try:
+        lines = path.read_text().splitlines()
+        table = numpy.loadtxt(lines[1:], ndmin=2) if len(lines) > 2 else numpy.zeros((0, 2))
+    except (OSError, IndexError, ValueError) as error:
+        raise SimulationError(f"cannot read the gate sweep {path.name}: {error}") from None
+    if not lines or lines[0].split()[1:] != ["i(vsweepdrain)"] or table.shape[1] != 2 or len(table) < 2:
+        raise SimulationError(f"{path.name} is not a sweep of i(vsweepdrain)")
+    gate, current = table[:, 0], table[:, 1]
+    if numpy.any(current <= 0) or numpy.any(numpy.diff(current) <= 0):
+        raise SimulationError(f"{path.name} does not hold a current that rises with the gate")
+    return gate, numpy.log(current * 1e9)
 
 
 def post(name):

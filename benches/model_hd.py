@@ -241,7 +241,12 @@ def shares(found):
             sum(bin(mask).count("1") for _, mask in found) / total)
 
 
-def model_run(parameters, sigma_difference_na, folder):
+def other_sigma(terms, current_na):
+    """Current factor, width and length together as one sigma of a device's current over the current."""
+    return math.sqrt(sum(terms[name] ** 2 for name in ("factor", "width", "length"))) / current_na
+
+
+def model_run(parameters, sigma_other, folder):
     """Every die through the start-up screen in one Icarus run. Writes what it printed to dies.txt."""
     program = folder / "model_hd.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-Wall", f"-Pmodel_hd.Dies={DIES}", "-o", str(program),
@@ -250,8 +255,9 @@ def model_run(parameters, sigma_difference_na, folder):
         raise SimulationError(f"iverilog failed on the model bench: {compiled.stdout}{compiled.stderr}")
 
     arguments = [f"+{name}={parameters[name]:.6f}" for name in held_bias.MODEL_INPUTS]
-    result = subprocess.run(["vvp", "-n", str(program), *arguments, f"+sigma_difference_na={sigma_difference_na:.6f}",
-                             f"+seed={BASE_SEED}"], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(program), *arguments, f"+other_sigma={sigma_other:.6f}",
+                             f"+sweep={folder / SWEEP_FILE}", f"+seed={BASE_SEED}"], cwd=folder,
+                            capture_output=True, text=True)
     (folder / "dies.txt").write_text(result.stdout)
     if result.returncode != 0 or result.stderr.strip():
         raise SimulationError(f"the model bench failed: {result.stdout[-2000:]}{result.stderr}")
@@ -313,7 +319,9 @@ def main():
     print(f"sigma_difference_na = {sigma_difference_na:.6g}")
 
     # the dies through the start-up screen
-    found = model_run(parameters, sigma_difference_na, folder)
+    sigma_other = other_sigma(terms, currents["nominal"])
+    print(f"other_sigma = {sigma_other:.6g}")
+    found = model_run(parameters, sigma_other, folder)
     for index, (identity, mask) in enumerate(found):
         print(f"die {index} id {bits(identity)} mask {bits(mask)}")
 

@@ -16,13 +16,16 @@ module model_hd;
   logic [2:0]  trim = 3'd3;
 
   real         difference_na;
-  real         sigma_difference_na;
+  real         other_sigma;
   real         margin_plus_na;
   real         margin_minus_na;
   real         offset_na;
   real         noise_na;
   logic [63:0] base_seed;
+  string       sweep_path;
   bit          drawn = 1'b0;
+  real         sweep_sigmas [$];
+  real         sweep_na [$];
 
   logic [Dies-1:0]       valid;
   logic [Dies-1:0][15:0] ids;
@@ -56,6 +59,50 @@ module model_hd;
     return radius * $cos(TwoPi * uniform(64'(2 * index + 2)));
   endfunction
 
+  // typical device current over its threshold draw, in sigmas, from the sweep that the bench simulated
+  task automatic read_sweep(input string path);
+    int  file;
+    real sigmas;
+    real current_na;
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "cannot open the threshold sweep %s", path);
+    while ($fscanf(file, "%f %f", sigmas, current_na) == 2) begin
+      sweep_sigmas.push_back(sigmas);
+      sweep_na.push_back(current_na);
+    end
+    if (!$feof(file) || sweep_na.size() < 2)
+      $fatal(1, "the threshold sweep %s holds an unreadable line or fewer than two points", path);
+    $fclose(file);
+  endtask
+
+  // A draw beyond the sweep takes its end point; the sweep spans six sigma.
+  function automatic real device_na(input real sigmas);
+    int last;
+    real share;
+    last = sweep_sigmas.size() - 1;
+    if (sigmas <= sweep_sigmas[0])
+      return sweep_na[0];
+    if (sigmas >= sweep_sigmas[last])
+      return sweep_na[last];
+    for (int j = 0; j < last; j++)
+      if (sigmas < sweep_sigmas[j + 1]) begin
+        share = (sigmas - sweep_sigmas[j]) / (sweep_sigmas[j + 1] - sweep_sigmas[j]);
+        return sweep_na[j] + share * (sweep_na[j + 1] - sweep_na[j]);
+      end
+    return sweep_na[last];
+  endfunction
+
+  // Each pair device draws its threshold through the sweep, which keeps the current log-normal, and its current
+  // factor, width and length together as one normal share of its current.
+  function automatic real pair_difference_na(input int index);
+    real first_na;
+    real second_na;
+    first_na = device_na(normal(4 * index)) * (1.0 + other_sigma * normal(4 * index + 1));
+    second_na = device_na(normal(4 * index + 2)) * (1.0 + other_sigma * normal(4 * index + 3));
+    return first_na - second_na;
+  endfunction
+
   // one model of the macro a die, each slice with its own difference and noise seed
   for (genvar k = 0; k < Dies; k++) begin : die
     logic [15:0] id;
@@ -73,12 +120,12 @@ module model_hd;
     initial begin
       wait (drawn);
       for (int i = 0; i < Slices; i++) begin
-        macro.difference_na[i] = difference_na + sigma_difference_na * normal(k * Slices + i);
+        macro.difference_na[i] = difference_na + pair_difference_na(k * Slices + i);
         macro.margin_plus_na[i] = margin_plus_na;
         macro.margin_minus_na[i] = margin_minus_na;
         macro.offset_na[i] = offset_na;
         macro.noise_na[i] = noise_na;
-        macro.seed[i] = mixed(64'(2 * Dies * Slices + k * Slices + i + 1));
+        macro.seed[i] = mixed(64'(8 * Dies * Slices + k * Slices + i + 1));
       end
     end
   end
@@ -86,7 +133,10 @@ module model_hd;
   // reset, trigger and the start-up screen of every die at once
   initial begin
     difference_na = required("difference_na");
-    sigma_difference_na = required("sigma_difference_na");
+    other_sigma = required("other_sigma");
+    if (!$value$plusargs("sweep=%s", sweep_path))
+      $fatal(1, "+sweep is missing");
+    read_sweep(sweep_path);
     margin_plus_na = required("margin_plus_na");
     margin_minus_na = required("margin_minus_na");
     offset_na = required("offset_na");

@@ -47,8 +47,6 @@ set supply_text = "$&supply"
 let cgu = (i(vdrainp) + i(vdrainn)) / 2 * 1e9
 let difference = (i(vdrainp) - i(vdrainn)) * 1e9
 let threshold_gain = (i(vscalep) - i(vscalen)) * 1e9
-let reference = i(vscalen) * 1e9
-set reference_text = "$&reference"
 set cgu_text = "$&cgu"
 set difference_text = "$&difference"
 set threshold_gain_text = "$&threshold_gain"
@@ -121,7 +119,6 @@ echo "difference_na = $difference_text"
 echo "margin_plus_na = $plus_text"
 echo "margin_minus_na = $minus_text"
 echo "threshold_gain_na = $threshold_gain_text"
-echo "reference_na = $reference_text"
 if unresolved > 0
   echo "a decision was unresolved at the end of the phase"
 else

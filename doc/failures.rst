@@ -578,4 +578,4 @@ A pair spread from the slope alone
 
 ``model_hd`` first took the spread of the pair difference as the square root of two times the root sum of squares of one device's terms, each the kit's sigma times the slope of the current at the drawn device. With a threshold gain of 4.62 nA/mV and a threshold sigma of 27.9 mV that gave 184 nA at tt, against 242 nA from ``latch_offset`` over 32 samples. The length term of the 130 nm device was 9.9 nA and the width term -8.8 nA, too small to explain the gap. The pair runs in weak inversion, where the current is exponential in the threshold, and a threshold draw of 0.71 in the log of the current makes the current log-normal, with a mean and a sigma above those of the slope. A trial deck of 2,048 pair devices with the kit's mismatch at tt, kept outside the project, read a mean current of 225 nA against 181 nA for the drawn device, a sigma of 0.710 in the log, and a sigma of 238 nA over 1,024 pair differences.
 
-``model_hd`` now sweeps the threshold of a mismatch-free copy over six sigma either side and averages the current over the normal draw. That gives 160 nA a device in place of 129 nA, and 227 nA for the pair, 5 % under the trial and 6 % under ``latch_offset``. The model still draws the difference from a normal of that sigma, whose density at zero is lower than that of the log-normal difference. Counted without noise, 18 % of the trial's pair differences lie within the code-3 margin of the offset, against 12.5 % of the normal, and the model masks 13.8 % of its bits with its noise.
+``model_hd`` now sweeps the threshold of a mismatch-free copy over six sigma either side and averages the current over the normal draw. That gives 160 nA a device in place of 129 nA, and 227 nA for the pair, 5 % under the trial and 6 % under ``latch_offset``. The model first drew the difference from a normal of that sigma, whose density at zero is lower than that of the log-normal difference. Counted without noise, 18 % of the trial's pair differences lie within the code-3 margin of the offset, against 12.5 % of the normal, and the model masked 13.8 % of its bits with its noise and gave a mean Hamming distance of 7.92 bits. Each model die now draws the two devices of every pair apart, the threshold through the swept current and the current factor, width and length together as one normal share of the current (8.1 % at tt). In a run of the bench at tt on its own, the model then masked 19.2 % of its bits, 39.8 % of its ID bits read one, and the mean Hamming distance was 7.69 bits.

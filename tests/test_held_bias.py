@@ -140,7 +140,6 @@ difference_na = -62.9879
 margin_plus_na = 39.2114
 margin_minus_na = 25.4032
 threshold_gain_na = 3.41789
-reference_na = 120.5
 offset_na = -0.918124
 ngspice cpu seconds = 2.5
 """
@@ -184,16 +183,33 @@ def test_incomplete_model_parameters_fail(held_bias, log):
         held_bias.model_parameters(log)
 
 
-def test_log_ratio_of_the_pair(held_bias):
-    parameters = {"cgu_na": 100.0, "difference_na": 50.0}
-    assert held_bias.log_ratio(parameters) == pytest.approx(math.log(125 / 75))
+def test_pair_currents_from_mean_and_difference(held_bias):
+    assert held_bias.pair_currents({"cgu_na": 100.0, "difference_na": 50.0}) == (125.0, 75.0)
     with pytest.raises(held_bias.SimulationError):
-        held_bias.log_ratio({"cgu_na": 100.0, "difference_na": -200.0})
+        held_bias.pair_currents({"cgu_na": 100.0, "difference_na": -200.0})
 
 
-def test_pure_threshold_drift_leaves_nothing(held_bias):
-    def pair(ratio, mean):
-        return {"cgu_na": mean, "difference_na": 2 * mean * (ratio - 1) / (ratio + 1)}
-    typical, corner = pair(math.exp(0.2), 120.0), pair(math.exp(0.26), 90.0)
-    assert 0.26 - 1.3 * held_bias.log_ratio(typical) == pytest.approx(0)
-    assert held_bias.log_ratio(corner) == pytest.approx(0.26)
+SWEEP = " v-sweep           i(vsweepdrain)   \n" + "".join(
+    f" {0.3 + 0.002 * k:.10e}  {1e-7 * math.exp(0.002 * k / 0.035):.10e} \n" for k in range(60))
+
+
+def test_gate_sweep_reads_the_log_of_the_current(held_bias, tmp_path):
+    path = tmp_path / "gate_sweep.txt"
+    path.write_text(SWEEP)
+    gate, log_current = held_bias.gate_sweep(path)
+    assert gate[0] == pytest.approx(0.3)
+    assert log_current[0] == pytest.approx(math.log(100.0))
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("i(vsweepdrain)", "i(vdrainp)"),
+    lambda text: text.replace("1.0000000000e-07", "-1.0000000000e-07"),
+    lambda text: text.split("\n", 1)[0] + "\n",
+    lambda text: "",
+    lambda text: text.replace("e-07 \n", "e-07 1 \n", 1),
+], ids=["other current", "negative", "header only", "empty", "ragged"])
+def test_garbled_gate_sweep_fails(held_bias, tmp_path, change):
+    path = tmp_path / "gate_sweep.txt"
+    path.write_text(change(SWEEP))
+    with pytest.raises(held_bias.SimulationError):
+        held_bias.gate_sweep(path)

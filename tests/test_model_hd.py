@@ -262,3 +262,8 @@ def test_distances_and_shares(model_hd):
     assert model_hd.distances([identity for identity, _ in found]) == [16, 8, 8]
     assert model_hd.shares(found) == pytest.approx((24 / 48, 8 / 48))
     assert model_hd.bits(0x00FF) == "0000000011111111"
+
+
+def test_other_terms_are_one_share_of_the_current(model_hd):
+    terms = {"threshold": 160.0, "factor": 6.0, "width": -8.0, "length": 0.0}
+    assert model_hd.other_sigma(terms, 200.0) == pytest.approx(0.05)

@@ -29,4 +29,6 @@ The operating points hold DP and DN at the drain voltage of the middle of a deci
 
 ## Drift between corners
 
-`model_params` extracts the parameters of 32 instances at each corner, and again at typical with the same draw, the rest of the typical corner and the typical operating point of the bias block. In weak inversion the log ratio of the pair currents is the current-factor difference less the threshold difference times gm/I. The threshold part grows at the cold corner and shrinks at the hot one without changing sign, and it never flips a bit. The typical log ratio is therefore scaled by the ratio of gm/I of a mismatch-free device at the corner and at typical, and what is left is taken back to a current at the corner's I_C. That part is printed as `drift_na`, and `drift_per_margin` divides it by the mean of the instance's two margins at the corner. The project's row model_drift holds it within 0.5 Im at ss_cold and ff_hot, and model_offset_sigma holds the sigma of Ioff at typical within 6.7 nA, the 0.05 sigma(dI) of decide_offset.
+`model_params` extracts the parameters of 32 instances at each corner, and again at typical with the same draw, the rest of the typical corner and the typical operating point of the bias block. A threshold difference between the pair devices moves dI with gm/I, more at the cold corner and less at the hot one, and never changes its sign, so that part of the drift cannot flip a bit. It is found for each device by matching its typical current on the gate sweep of a mismatch-free device at typical (benches/gate_sweep.spice), which gives the threshold shift that alone would explain that current. The same shift on the corner's sweep gives the current that the device would carry at the corner if it differed in threshold only. `threshold_difference_na` is the difference of the two currents so found, and `drift_na` is the corner's dI less it, the part that comes from the current-factor, width and length mismatch. `drift_per_margin` divides its magnitude by the mean of the instance's two margins at the corner.
+
+The project's row model_drift holds `drift_per_margin` within 0.5 at ss_cold and ff_hot in every draw, and model_offset_sigma holds the sigma of Ioff at typical within 6.7 nA, the 0.05 sigma(dI) of decide_offset.
