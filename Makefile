@@ -9,7 +9,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl generated test unit controller layout layout-rules picture signoff crossings equal-supplies top-faults clean
+.PHONY: all rtl generated test unit controller layout layout-rules picture hamming signoff crossings equal-supplies top-faults clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
@@ -50,6 +50,11 @@ layout-rules: build/gds/core4.gds
 
 picture: build/gds/core4.gds
 	$(KLAYOUT) layout/core4.py build/gds/core4.gds doc/core4_layout.png
+
+# 128 model dies from typical slice parameters, and their histogram for the datasheet
+hamming:
+	$(SIGNOFF) sim signoff/mooring_id.toml model_hd --corner tt --out build/model_hd
+	cp build/model_hd/spec/model_hd/tt/hamming.png doc/hamming.png
 
 # The configurations run side by side, and each log is printed whole once all have ended.
 signoff: rtl layout

@@ -278,7 +278,7 @@ def histogram(values, path):
     axes.set_title(f"model, {len(values)} pairs of {DIES} dies at tt")
     axes.legend()
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    figure.savefig(path, dpi=120, metadata={"Description": "written by benches/model_hd.py"})
     pyplot.close(figure)
 
 

@@ -32,3 +32,7 @@ The operating points hold DP and DN at the drain voltage of the middle of a deci
 `model_params` extracts the parameters of 32 instances at each corner, and again at typical with the same draw, the rest of the typical corner and the typical operating point of the bias block. A threshold difference between the pair devices moves dI with gm/I, more at the cold corner and less at the hot one, and never changes its sign, so that part of the drift cannot flip a bit. It is found for each device by matching its typical current on the gate sweep of a mismatch-free device at typical (benches/gate_sweep.spice), which gives the threshold shift that alone would explain that current. The same shift on the corner's sweep gives the current that the device would carry at the corner if it differed in threshold only. `threshold_difference_na` is the difference of the two currents so found, and `drift_na` is the corner's dI less it, the part that comes from the current-factor, width and length mismatch. `drift_per_margin` divides its magnitude by the mean of the instance's two margins at the corner.
 
 The project's row model_drift holds `drift_per_margin` within 0.5 at ss_cold and ff_hot in every draw, and model_offset_sigma holds the sigma of Ioff at typical within 6.7 nA, the 0.05 sigma(dI) of decide_offset.
+
+## Planted faults
+
+Two faults draw the latch's input devices at minimum size. `latch_minimum_input` keeps one device a side in place of two fingers and moves the sigma of Ioff at typical from 1.99 to 7.23 nA, over the 6.7 nA of model_offset_sigma, so it is caught. `latch_minimum_fingers` keeps both fingers a side at minimum size and reads 6.48 nA, which the row does not catch. It stays in the configuration as a listed miss in signoff/pending. These figures are from `signoff sim signoff/mooring_id.toml model_params --corner tt --samples 32` on the schematic, on a copy of the project with each patch applied.
