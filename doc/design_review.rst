@@ -49,7 +49,7 @@ Findings on the plan
      - A drift budget of 0.5 Im on the whole decision current cannot hold, because the part that scales with I_C moves by 1.6 Im between corners.
      - medium
      - Only the part of the drift that does not scale with I_C is budgeted at 0.5 Im.
-     - ``core_flips`` row at every corner; the model's per-instance currents at each corner are *later*
+     - ``core_flips`` row at every corner. ``model_params`` prints each instance's currents at every corner, and the project's row ``model_drift`` holds the part of the drift that a threshold difference does not explain within 0.5 Im. That row is missed at ss_cold and stands open, as the slice model notes explain.
 
 Cases from the second reading
 -----------------------------
