@@ -579,3 +579,13 @@ A pair spread from the slope alone
 ``model_hd`` first took the spread of the pair difference as the square root of two times the root sum of squares of one device's terms, each the kit's sigma times the slope of the current at the drawn device. With a threshold gain of 4.62 nA/mV and a threshold sigma of 27.9 mV that gave 184 nA at tt, against 242 nA from ``latch_offset`` over 32 samples. The length term of the 130 nm device was 9.9 nA and the width term -8.8 nA, too small to explain the gap. The pair runs in weak inversion, where the current is exponential in the threshold, and a threshold draw of 0.71 in the log of the current makes the current log-normal, with a mean and a sigma above those of the slope. A trial deck of 2,048 pair devices with the kit's mismatch at tt, kept outside the project, read a mean current of 225 nA against 181 nA for the drawn device, a sigma of 0.710 in the log, and a sigma of 238 nA over 1,024 pair differences.
 
 ``model_hd`` now sweeps the threshold of a mismatch-free copy over six sigma either side and averages the current over the normal draw. That gives 160 nA a device in place of 129 nA, and 227 nA for the pair, 5 % under the trial and 6 % under ``latch_offset``. The model first drew the difference from a normal of that sigma, whose density at zero is lower than that of the log-normal difference. Counted without noise, 18 % of the trial's pair differences lie within the code-3 margin of the offset, against 12.5 % of the normal, and the model masked 13.8 % of its bits with its noise and gave a mean Hamming distance of 7.92 bits. Each model die now draws the two devices of every pair apart, the threshold through the swept current and the current factor, width and length together as one normal share of the current (8.1 % at tt). In a run of the bench at tt on its own, the model then masked 19.2 % of its bits, 39.8 % of its ID bits read one, and the mean Hamming distance was 7.69 bits.
+
+Latch offset bisection read too early
+-------------------------------------
+
+The parameter extraction first read each bisection decision 144 ns after the clock edge, as ``latch_offset`` does. Two of the first four ``slice_screen`` samples at tt then printed no offset, because every step was left unresolved. ``latch_offset`` biases its sinks from a mismatch-free replica at the design's I_C, while the extraction biases them at the draw's own held VBC, and a die whose bias block sets a low VBC discharges DP and DN more slowly. In sample 1 (held VBC 0.383 V) DP crossed 0.6 V 123 ns after the edge and V rose after 187 ns. The decisions are now read 400 ns after the edge, inside the 495 ns of a screen's high phase, with a step limit of 1 ns. The first 253 complete samples of the whole screen at tt then printed an offset each (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice). The three samples that did not were started while the parameter script and its deck were being edited, and printed a parameter of the older script. In the sign-off run of a fresh clone on 2026-12-27 all 256 printed one.
+
+Drift taken from the slope of the pair
+--------------------------------------
+
+``model_params`` first scaled the typical dI by the change, from typical to the corner, in the current difference that a 1 mV gate difference gives a mismatch-free pair, and took what was left as the drift that a threshold difference does not explain. In 32 samples at each of ss_cold and ff_hot (``signoff sim signoff/mooring_id.toml model_params --corner ss_cold,ff_hot --samples 32``, schematic slice) that read up to 3.01 Im, in draws whose larger device carries 400 to 700 nA. A second form scaled the log ratio of the pair currents by the change in gm/I, as the weak-inversion law has it. A mismatch-free pair with a gate difference of 1, 20, 40 and 60 mV gave a change of its log ratio from typical to ss_cold of 1.305, 1.280, 1.251 and 1.224 times, so at those currents the devices have left weak inversion and a pure threshold difference already leaves a residue under either form. Each device's typical current is now matched on the gate sweep of a mismatch-free device at typical, and the threshold shift so found is carried to the corner's sweep, which leaves nothing for a pure threshold difference at any current. In a second run of the same command, 60 of whose 64 samples completed, the row then read at most 0.92 Im at ss_cold and 0.45 Im at ff_hot. It is still missed at ss_cold and stands open, as the slice model notes explain. The four samples that did not complete were started while the parameter script was being edited.

@@ -36,9 +36,9 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-The table below comes from the last whole `.ci/run` on a fresh clone, on 2026-12-26, which ran `signoff run` on signoff/core4.toml, signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). signoff/core4.toml and signoff/start_up.toml signed off, and signoff/mooring_id.toml ended open, with every failure on `signoff/pending`. The run took 4,826 s on 8 cores and 37,785 ngspice CPU seconds, within CI's 120-minute limit and the project's 90 minutes but well past the 30-minute aim, as the design failure notes and `signoff/pending` record.
+The table below comes from the last whole `.ci/run` on a fresh clone, on 2026-12-27, which ran `signoff run` on signoff/core4.toml, signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). signoff/core4.toml and signoff/start_up.toml signed off, and signoff/mooring_id.toml ended open, with every failure on `signoff/pending`. The run took 6,182 s on 8 cores and 48,357 ngspice CPU seconds. That is within CI's 120-minute limit but over the project's 90 minutes and far past the 30-minute aim, as `signoff/pending` records.
 
-The column "Netlist" says what each row simulated. "Extracted core" means the drawn four-slice core, extracted with capacitance only, with every other block on its schematic. The slice benches (`slice_screen`, `slice_decide`) screen one slice on its schematic with the extracted DP and DN wiring added as a load, and the bias block's benches run schematics only. In `slice_screen` and `core_flips` the bias block's outputs are held at the operating point of each draw, behind the block's own output resistance.
+The column "Netlist" says what each row simulated. "Extracted core" means the drawn four-slice core, extracted with capacitance only, with every other block on its schematic. The slice benches (`slice_screen`, `slice_decide`, `model_params`) screen one slice on its schematic with the extracted DP and DN wiring added as a load, and the bias block's benches run schematics only. In `slice_screen`, `core_flips` and `model_params` the bias block's outputs are held at the operating point of each draw, behind the block's own output resistance. The model rows come from the SystemVerilog slice model, whose parameters each bench extracts from its own schematic slice.
 
 | Row | Limit | Result | Where | Netlist |
 |---|---|---|---|---|
@@ -47,6 +47,12 @@ The column "Netlist" says what each row simulated. "Extracted core" means the dr
 | screen power | at most 20 uW | 15.65 and 19.44 uW | tt, 2 samples | extracted core |
 | ones fraction | 0.40 to 0.60 | 0.551 | tt, 256 samples | schematic slice |
 | masked fraction | at most 0.25 | 0.211 | tt, 256 samples | schematic slice |
+| model bit differs where the transistors leave it unmasked | share at most 0.03 | 0 | tt, 256 samples | schematic slice and model |
+| model agreement (goal) | at least 0.97 | 1.000 | tt, 256 samples | schematic slice and model |
+| masked share of the compared instances (stretch) | printed | 0.211 | tt, 256 samples | schematic slice |
+| mean Hamming distance of 128 model dies (stretch) | 7.5 to 8.5 bits | 7.69 bits, sigma 2.03 | tt | model |
+| drift not explained by a threshold difference, over Im (project row) | at most 0.5 in every draw | missed: 0.92 at ss_cold (4 of 32 draws over 0.5), at most 0.45 at ff_hot | ss_cold, ff_hot, 32 samples each | schematic slice |
+| sigma of the model's latch offset (project row) | at most 6.7 nA | 1.99 nA | tt, 32 samples | schematic slice |
 | core flips | 0 bits | 0 in all 96 runs | tt, ss_cold, ff_hot, 32 samples each | extracted core |
 | bits unmasked at typical and at the corner | mean at least 0.5 | 0.81 at tt, 0.81 at ss_cold, 0.76 at ff_hot | tt, ss_cold, ff_hot, 32 samples each | extracted core |
 | held screens against the bias block | at most 1 differing bit or mask in 16 draws | none differs | tt, 16 samples | schematic slice |
@@ -67,27 +73,31 @@ The column "Netlist" says what each row simulated. "Extracted core" means the dr
 | abort in the plus phase: slice clocks high afterwards | 0 | 0 | tt, no mismatch | extracted core |
 | abort in the plus phase: idle VDDA current | at most 100 nA | 98.5 nA | tt, no mismatch | extracted core |
 
-The same run printed a latch offset sigma of 2.34, 2.30 and 2.63 nA against a pair difference sigma of 242, 273 and 217 nA at tt, ss_cold and ff_hot. The planted faults `margin_drain_switch` (failing `decide_margin`) and `layout_one_sided_ties` (failing `make layout-rules`) were both caught. One die's ID follows it across corners: sample 1 reads ID 0x08D2 with MASK 0x2204 at all three corners, and sample 2 reads ID 0x9521 with MASK 0x2244 at tt, MASK 0x2240 at ss_cold, and ID 0x9421 with MASK 0x2344 at ff_hot, where bit 8 is masked as well.
+The same run printed a latch offset sigma of 2.34, 2.30 and 2.63 nA against a pair difference sigma of 242, 273 and 217 nA at tt, ss_cold and ff_hot. The planted faults `margin_drain_switch` (failing `decide_margin`), `layout_one_sided_ties` (failing `make layout-rules`) and `latch_minimum_input` (one minimum-size latch input device a side, failing `model_offset_sigma` at 7.23 nA) were caught. `latch_minimum_fingers`, with both fingers a side at minimum size, read 6.48 nA and was not caught, and it stands in `signoff/pending` as a listed miss. One die's ID follows it across corners: sample 1 reads ID 0x08D2 with MASK 0x2204 at all three corners, and sample 2 reads ID 0x9521 with MASK 0x2244 at tt, MASK 0x2240 at ss_cold, and ID 0x9421 with MASK 0x2344 at ff_hot, where bit 8 is masked as well.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
-| `top` | 6 | 2,816 to 3,158 | 17,933 |
-| `core_flips` | 96 | 102 to 142 | 11,987 |
-| `slice_screen` | 256 | 9 to 14 | 2,517 |
-| `top_abort` | 1 | 1,450 | 1,450 |
-| `margin_in_place` | 3 | 260 to 271 | 794 |
-| `top_iref_absent` | 1 | 624 | 624 |
-| `slice_screen_real_bias` | 16 | 43 to 48 | 721 |
-| `last_tap` | 96 | 5 to 9 | 600 |
-| `latch_offset` | 96 | 4 to 5 | 371 |
-| `margin_reference` | 384 | 0 to 1 | 233 |
-| `bias_op` | 3 | 55 to 57 | 170 |
-| `margin_drain_switch` fault, `slice_decide` | 3 | 38 to 45 | 123 |
-| `slice_decide` | 3 | 38 to 46 | 127 |
-| `delay_taps` | 5 | 17 to 19 | 91 |
-| `core4_decide` | 3 | 14 to 15 | 44 |
+| `top` | 6 | 3,668 to 4,018 | 22,835 |
+| `core_flips` | 96 | 115 to 174 | 13,950 |
+| `slice_screen` | 256 | 13 to 24 | 4,103 |
+| `top_abort` | 1 | 1,860 | 1,860 |
+| `margin_in_place` | 3 | 311 to 319 | 944 |
+| `model_params` | 96 | 4 to 17 | 885 |
+| `top_iref_absent` | 1 | 830 | 830 |
+| `slice_screen_real_bias` | 16 | 47 to 58 | 823 |
+| `last_tap` | 96 | 5 to 10 | 614 |
+| `latch_offset` | 96 | 4 to 7 | 408 |
+| `margin_reference` | 384 | 0 to 1 | 217 |
+| `bias_op` | 3 | 52 to 54 | 159 |
+| `latch_minimum_fingers` fault, `model_params` | 32 | 4 to 6 | 149 |
+| `latch_minimum_input` fault, `model_params` | 32 | 4 to 6 | 141 |
+| `slice_decide` | 3 | 41 to 50 | 134 |
+| `margin_drain_switch` fault, `slice_decide` | 3 | 38 to 47 | 125 |
+| `delay_taps` | 5 | 21 to 24 | 112 |
+| `core4_decide` | 3 | 21 to 22 | 64 |
+| `model_hd` | 1 | 5 | 5 |
 
-Against the last run on the schematic core (4,652 s and 33,026 CPU seconds), the screen power rose from 9.08 and 12.10 uW to 15.65 and 19.44 uW, because the latch's second-stage tail conducts until the extracted DP and DN have fallen, and the in-place margin of slot 15 fell from 0.927 to 0.979 to 0.863 to 0.971. The design failure notes give the cause of the power rise and the longer latch tail that answers it, and the coupling onto VBM that first took slot 15 to 0.868 at tt. What takes slot 15 lower than on the schematic now has not been traced further. Two rows are met with little room. The screen power of sample 2 at tt is 0.56 uW under its limit, and this run, whose margin unit diodes are twenty instances where the run before had one, draws other dies than that run, which read 15.94 and 17.53 uW. The idle current after an abort is 1.5 nA under its limit, against 96.3 nA in the run before.
+Every row outside the model that this table lists gave the same figures as the run before on the same netlist, on 2026-12-26, which took 4,826 s and 37,785 CPU seconds. The same decks ran 10 to 45 % longer this time (`top` 3,668 to 4,018 s a run against 2,816 to 3,158 s, `core4_decide` 21 to 22 s against 14 to 15 s), and `delay_taps` took 20.5 s at tt on the otherwise idle machine after the run, against 17 to 19 s in the run before, so the machine itself ran slower. The model's benches and faults added about 2,400 CPU seconds, of which the parameter runs of `slice_screen` took about 1,100. Two rows are met with little room. The screen power of sample 2 at tt is 0.56 uW under its limit, and the idle current after an abort is 1.5 nA under its limit. What takes slot 15's in-place margin lower on the drawn core than on the schematic has not been traced.
 
 Outside CI, `make equal-supplies` runs the whole circuit at the two equal-supply ends and `make top-faults` runs an abort and restart beside the undisturbed screen. doc/crossings.md holds a `make crossings` run of the schematic core before it was drawn, in which every row was met at all eight crossings. doc/equal_supplies.md holds a run made before the reference check's enable became a NOR gate with BIAS_EN, and doc/top_faults.md a run of the earlier restart deck before the check existed. `signoff/pending` lists those three records to renew.
 
@@ -96,6 +106,10 @@ Outside CI, `make equal-supplies` runs the whole circuit at the two equal-supply
 The project's sign-off is the `signoff` command, which must be installed on the machine (it is part of the `chip` machine image). `make test` runs `signoff run` whole on each configuration in `signoff/`, side by side. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet, with its reason.
 
 `make test` also runs `make layout-rules`, which measures LU.b and the spacing beside wide metal on the built core with the project's own script, as the specification asks. It fails on any violation.
+
+## Model
+
+model/slice_model.sv gives each bit as Q = (dI + s Im - Ioff + n > 0), with dI, the margin currents and Ioff extracted from the same instance's schematic slice and n a seeded normal draw of the noise that .noise estimates. model/mooring_id_model.sv puts sixteen such slices behind a behavioural delay line around the controller. `slice_screen` runs the model of each of its 256 instances beside the transistor screen, `model_params` prints each instance's parameters at every corner with the part of its drift that a threshold difference does not explain, and `model_hd` screens 128 model dies drawn from typical parameters. doc/model.md describes the model and its extraction.
 
 ## Layout
 
@@ -110,6 +124,7 @@ The four-slice core is drawn by `layout/core4.py` from the kit's device cells, o
 | `make layout` | draws the four-slice core into build/gds/core4.gds |
 | `make layout-rules` | measures LU.b and the spacing beside wide metal on the built core |
 | `make picture` | renders the built core into doc/core4_layout.png |
+| `make hamming` | runs `model_hd` at typical and copies its histogram of the Hamming distances between model dies into doc/hamming.png |
 | `make generated` | writes again the decks and includes that scripts in `benches/` generate |
 | `make crossings` | runs each block's shortest bench at the crossings of process, supply and temperature, with the passives against the devices and at the two equal-supply ends, outside CI, and writes the results into doc/crossings.md |
 | `make equal-supplies` | runs the whole circuit at ss_cold with both supplies at 1.08 V and at ff_hot with both at 1.32 V, two samples each, outside CI, and writes the results into doc/equal_supplies.md |

@@ -45,6 +45,12 @@ Each decision lasts one CLK high phase. The delay line staggers the sixteen slic
 
 EN low at any time returns the controller to idle, lowers ID_VALID and holds DECIDE low, and BIAS_EN falls a cycle after the last decision edge has left the delay line. RST_N low clears every output.
 
+## Behavioural model
+
+A SystemVerilog model of the macro, model/mooring_id_model.sv, runs the controller around sixteen real-number slices, each deciding Q = (dI + s Im - Ioff + n > 0) with parameters extracted from slice simulations. Beside each of 256 transistor screens at typical the model gave the same bit on every instance that the transistors left unmasked. Over 128 model dies drawn from typical slice parameters and the kit's mismatch coefficients, the mean Hamming distance between two IDs is 7.69 bits, with a sigma of 2.03 bits. doc/model.md gives the model, its extraction and the run behind these figures.
+
+![Hamming distance between the IDs of 128 model dies](hamming.png)
+
 ## Power and area
 
 The average analog supply power during the screen, IREF included, is given in the results table of the README with the run that measured it. The drawn four-slice core occupies 5,056.9 um2 (45.6 by 110.8 um), as `signoff run signoff/core4.toml` measured it on the layout. The other blocks are not drawn yet, so the area of the whole macro is not known.

@@ -33,6 +33,27 @@ The operating points hold DP and DN at the drain voltage of the middle of a deci
 
 The project's row model_drift holds `drift_per_margin` within 0.5 at ss_cold and ff_hot in every draw, and model_offset_sigma holds the sigma of Ioff at typical within 6.7 nA, the 0.05 sigma(dI) of decide_offset.
 
+The drift budget of 0.5 Im was set for a pair near balance, where both devices carry about I_C. The pair current is log-normal, so in some draws one device carries several times I_C, and a few per cent of current-factor, width and length difference on it is then more than half a margin. In the sign-off run model_drift is missed in 4 of 32 draws at ss_cold, at 0.51 to 0.92 Im, and in each of them the larger device carries 247 to 696 nA and dI lies 10 to 28 Im from zero, far from a flip. The row stands open in signoff/pending.
+
+## Results
+
+The figures below are from the sign-off run of a fresh clone on 2026-12-27, with the slice on its schematic.
+
+| Figure | Result |
+|---|---|
+| model_disagreement, 256 instances at tt | 0 |
+| model_agreement | 1.000 |
+| model_masked (the transistors' masked share) | 0.211 |
+| instances whose model mask differs from the transistor mask | 2 of 256 (samples 87 and 246, masked by the model only) |
+| drift_per_margin at ss_cold, 32 draws | median 0.20, largest 0.92 |
+| drift_per_margin at ff_hot, 32 draws | median 0.14, largest 0.45 |
+| sigma of Ioff at tt, 32 draws | 1.99 nA |
+| mean Hamming distance of 128 model dies | 7.69 bits, sigma 2.03 over the 8,128 pairs |
+| ones and masked shares of the model dies | 0.398 and 0.192 |
+| `slice_screen` CPU time a sample | 13 to 24 s, 16.0 s on average, of which the parameter run took 4.2 s |
+
+`model_hd` takes the spread of a pair device from the kit's mismatch coefficients, through a threshold sweep of a mismatch-free device at typical, and gives sigma(dI) = 227 nA, 6 % under the 242 nA that `latch_offset` measured at tt in the same run. doc/hamming.png, written by benches/model_hd.py in the sign-off run, shows the histogram of the distances.
+
 ## Planted faults
 
-Two faults draw the latch's input devices at minimum size. `latch_minimum_input` keeps one device a side in place of two fingers and moves the sigma of Ioff at typical from 1.99 to 7.23 nA, over the 6.7 nA of model_offset_sigma, so it is caught. `latch_minimum_fingers` keeps both fingers a side at minimum size and reads 6.48 nA, which the row does not catch. It stays in the configuration as a listed miss in signoff/pending. These figures are from `signoff sim signoff/mooring_id.toml model_params --corner tt --samples 32` on the schematic, on a copy of the project with each patch applied.
+Two faults draw the latch's input devices at minimum size. `latch_minimum_input` keeps one device a side in place of two fingers and moves the sigma of Ioff at typical from 1.99 to 7.23 nA, over the 6.7 nA of model_offset_sigma, so it is caught. `latch_minimum_fingers` keeps both fingers a side at minimum size and reads 6.48 nA, which the row does not catch. It stays in the configuration as a listed miss in signoff/pending. These figures are from the faults check of the sign-off run, which applies each patch to a copy of the project and runs model_params at tt over 32 samples on the schematic slice.
