@@ -14,7 +14,8 @@ CONTROL = re.compile(r"^\.control\b.*?^\.endc\b[^\n]*\n?", re.M | re.S | re.I)
 HELD = re.compile(r"^held (\w+) = (\S+)$", re.M)
 CPU = re.compile(r"^ngspice cpu seconds = (\S+)$", re.M)
 NOISE = re.compile(r"^noise_na = (\S+)$", re.M)
-MODEL_SOURCES = (ROOT / "model" / "slice_model.sv", BENCHES / "model_screen.sv")
+MODEL_SOURCES = (ROOT / "model" / "model_draws.sv", ROOT / "model" / "slice_model.sv", BENCHES / "model_plusargs.sv",
+                 BENCHES / "model_screen.sv")
 MODEL_INPUTS = ("difference_na", "margin_plus_na", "margin_minus_na", "offset_na", "noise_na")
 TYPICAL = ("tt", 1.2, 27.0)
 SWEEP_INCLUDE = f".include {BENCHES / 'gate_sweep.spice'}\n"
@@ -173,22 +174,28 @@ def bias_block_deck(bench, noise_na):
     return deck(f"{bench} on the bias block", elements + f".include {BENCHES / 'bias_fixture.spice'}\n")
 
 
-def model_screen(parameters, seed, folder):
-    """The model of the same instance through the screen's 24 decisions in Icarus. Writes what it printed to
-    model.txt."""
-    program = folder / "model_screen.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(program), *map(str, MODEL_SOURCES)],
-                              capture_output=True, text=True)
+def icarus(name, sources, arguments, folder, overrides=()):
+    """Compile the sources with Icarus and run them once. Writes what the run printed to NAME.txt and returns it."""
+    program = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", *(f"-P{item}" for item in overrides), "-o",
+                               str(program), *map(str, sources)], capture_output=True, text=True)
     if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
-        raise SimulationError(f"iverilog failed on the model screen: {compiled.stdout}{compiled.stderr}")
+        raise SimulationError(f"iverilog failed on {name}: {compiled.stdout}{compiled.stderr}")
 
-    arguments = [f"+{name}={parameters[name]:.6f}" for name in MODEL_INPUTS]
-    result = subprocess.run(["vvp", "-n", str(program), *arguments, f"+seed={seed}"], cwd=folder, capture_output=True,
-                            text=True)
-    (folder / "model.txt").write_text(result.stdout)
-    print(result.stdout + result.stderr, flush=True)
+    result = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.txt").write_text(result.stdout)
     if result.returncode != 0 or result.stderr.strip():
-        raise SimulationError("the model screen failed")
+        raise SimulationError(f"{name} failed: {result.stdout[-2000:]}{result.stderr}")
+    return result.stdout
+
+
+def model_arguments(parameters, seed):
+    return [f"+{name}={parameters[name]:.6f}" for name in MODEL_INPUTS] + [f"+seed={seed}"]
+
+
+def print_parameters(parameters):
+    for name in PARAMETERS:
+        print(f"{name} = {parameters[name]:.4f}")
 
 
 def at_typical():
@@ -231,8 +238,7 @@ def model_params(folder):
     drift = corner["difference_na"] - (predicted[0] - predicted[1])
     margin = (corner["margin_plus_na"] + corner["margin_minus_na"]) / 2
 
-    for name in PARAMETERS:
-        print(f"{name} = {corner[name]:.4f}")
+    print_parameters(corner)
     print(f"typical_cgu_na = {reference['cgu_na']:.4f}")
     print(f"typical_difference_na = {reference['difference_na']:.4f}")
     print(f"threshold_difference_na = {predicted[0] - predicted[1]:.4f}")
@@ -282,9 +288,11 @@ def main(bench, real_bias=False):
     # the model of the same draw, from its own parameters, through the same decisions
     if bench == "slice_screen" and not real_bias:
         text = deck(f"{bench} model parameters", parameter_deck(bench), values)
-        parameter_log, parameter_seconds = run("parameters", text, folder)
+        parameter_log, parameter_seconds = run("parameters", text, folder, echo=False)
         seconds += parameter_seconds
-        model_screen(model_parameters(parameter_log), int(os.environ["SIGNOFF_SEED"]), folder)
+        parameters = model_parameters(parameter_log)
+        print_parameters(parameters)
+        print(icarus("model", MODEL_SOURCES, model_arguments(parameters, os.environ["SIGNOFF_SEED"]), folder))
 
     # the same draw and seeded noise once more with the bias block in place of the held sources
     if real_bias:

@@ -3,7 +3,6 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,8 +22,9 @@ COPIES = ("nominal", "wide", "long")
 SWEEP_STEP = 0.0625
 SWEEP_SIGMAS = 6
 SWEEP_FILE = "threshold_sweep.txt"
-MODEL_SOURCES = (ROOT / "rtl" / "controller.sv", ROOT / "model" / "slice_model.sv",
-                 ROOT / "model" / "mooring_id_model.sv", ROOT / "benches" / "model_hd.sv")
+MODEL_SOURCES = (ROOT / "rtl" / "controller.sv", ROOT / "model" / "model_draws.sv", ROOT / "model" / "slice_model.sv",
+                 ROOT / "model" / "mooring_id_model.sv", ROOT / "benches" / "model_plusargs.sv",
+                 ROOT / "benches" / "model_hd.sv")
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.I)
 SCALE = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
@@ -247,21 +247,10 @@ def other_sigma(terms, current_na):
 
 
 def model_run(parameters, sigma_other, folder):
-    """Every die through the start-up screen in one Icarus run. Writes what it printed to dies.txt."""
-    program = folder / "model_hd.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", f"-Pmodel_hd.Dies={DIES}", "-o", str(program),
-                               *map(str, MODEL_SOURCES)], capture_output=True, text=True)
-    if compiled.returncode != 0 or compiled.stdout.strip() or compiled.stderr.strip():
-        raise SimulationError(f"iverilog failed on the model bench: {compiled.stdout}{compiled.stderr}")
-
-    arguments = [f"+{name}={parameters[name]:.6f}" for name in held_bias.MODEL_INPUTS]
-    result = subprocess.run(["vvp", "-n", str(program), *arguments, f"+other_sigma={sigma_other:.6f}",
-                             f"+sweep={folder / SWEEP_FILE}", f"+seed={BASE_SEED}"], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "dies.txt").write_text(result.stdout)
-    if result.returncode != 0 or result.stderr.strip():
-        raise SimulationError(f"the model bench failed: {result.stdout[-2000:]}{result.stderr}")
-    return dies(result.stdout)
+    """Every die through the start-up screen in one Icarus run, which writes what it printed to dies.txt."""
+    arguments = held_bias.model_arguments(parameters, BASE_SEED) + [f"+other_sigma={sigma_other:.6f}",
+                                                                    f"+sweep={folder / SWEEP_FILE}"]
+    return dies(held_bias.icarus("dies", MODEL_SOURCES, arguments, folder, [f"model_hd.Dies={DIES}"]))
 
 
 def histogram(values, path):

@@ -2,13 +2,13 @@
 
 module model_hd;
 
+  import model_plusargs::*;
+
   parameter int Dies = 128;
 
   localparam realtime Period = 1000ns;
   localparam realtime Timeout = 200us;
   localparam int Slices = 16;
-  localparam logic [63:0] Golden = 64'h9E3779B97F4A7C15;
-  localparam real TwoPi = 6.283185307179586;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -33,30 +33,8 @@ module model_hd;
 
   always #(Period / 2) clk = ~clk;
 
-  function automatic real required(input string name);
-    real value;
-    if (!$value$plusargs({name, "=%f"}, value))
-      $fatal(1, "+%s is missing", name);
-    return value;
-  endfunction
-
-  // SplitMix64 on the base seed and a count, so that each draw depends on its index alone
-  function automatic logic [63:0] mixed(input logic [63:0] count);
-    logic [63:0] z;
-    z = base_seed + count * Golden;
-    z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
-    z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
-    return z ^ (z >> 31);
-  endfunction
-
-  function automatic real uniform(input logic [63:0] count);
-    return (real'(mixed(count) >> 11) + 0.5) / 9007199254740992.0;
-  endfunction
-
   function automatic real normal(input int index);
-    real radius;
-    radius = $sqrt(-2.0 * $ln(uniform(64'(2 * index + 1))));
-    return radius * $cos(TwoPi * uniform(64'(2 * index + 2)));
+    return model_draws::normal(base_seed, index);
   endfunction
 
   // typical device current over its threshold draw, in sigmas, from the sweep that the bench simulated
@@ -125,24 +103,23 @@ module model_hd;
         macro.margin_minus_na[i] = margin_minus_na;
         macro.offset_na[i] = offset_na;
         macro.noise_na[i] = noise_na;
-        macro.seed[i] = mixed(64'(8 * Dies * Slices + k * Slices + i + 1));
+        macro.seed[i] = model_draws::mixed(base_seed, 64'(8 * Dies * Slices + k * Slices + i + 1));
       end
     end
   end
 
   // reset, trigger and the start-up screen of every die at once
   initial begin
-    difference_na = required("difference_na");
-    other_sigma = required("other_sigma");
+    difference_na = required_real("difference_na");
+    other_sigma = required_real("other_sigma");
     if (!$value$plusargs("sweep=%s", sweep_path))
       $fatal(1, "+sweep is missing");
     read_sweep(sweep_path);
-    margin_plus_na = required("margin_plus_na");
-    margin_minus_na = required("margin_minus_na");
-    offset_na = required("offset_na");
-    noise_na = required("noise_na");
-    if (!$value$plusargs("seed=%d", base_seed))
-      $fatal(1, "+seed is missing");
+    margin_plus_na = required_real("margin_plus_na");
+    margin_minus_na = required_real("margin_minus_na");
+    offset_na = required_real("offset_na");
+    noise_na = required_real("noise_na");
+    base_seed = required_seed();
     drawn = 1'b1;
 
     // reset asserted ahead of the first clock edge, so that no unknown DECIDE reaches a slice

@@ -2,6 +2,8 @@
 
 module model_screen;
 
+  import model_plusargs::*;
+
   localparam realtime Period = 1000ns;
   localparam realtime Guard = 2ns;
   localparam int Decisions = 24;
@@ -21,22 +23,14 @@ module model_screen;
 
   slice_model dut (.*);
 
-  function automatic real required(input string name);
-    real value;
-    if (!$value$plusargs({name, "=%f"}, value))
-      $fatal(1, "+%s is missing", name);
-    return value;
-  endfunction
-
   // 24 decisions, margin legs changed after the 8th and 16th falling edges
   initial begin
-    difference_na = required("difference_na");
-    margin_plus_na = required("margin_plus_na");
-    margin_minus_na = required("margin_minus_na");
-    offset_na = required("offset_na");
-    noise_na = required("noise_na");
-    if (!$value$plusargs("seed=%d", seed))
-      $fatal(1, "+seed is missing");
+    difference_na = required_real("difference_na");
+    margin_plus_na = required_real("margin_plus_na");
+    margin_minus_na = required_real("margin_minus_na");
+    offset_na = required_real("offset_na");
+    noise_na = required_real("noise_na");
+    seed = required_seed();
 
     for (int decision = 0; decision < Decisions; decision++) begin
       mp = decision >= PerMargin && decision < 2 * PerMargin;
