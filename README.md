@@ -36,7 +36,7 @@ Each bit slice holds a current generation unit (a minimum-area NMOS pair with a 
 
 ## Results
 
-The table below comes from the last whole `.ci/run` on a fresh clone, on 2026-12-27, which ran `signoff run` on signoff/core4.toml, signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). signoff/core4.toml and signoff/start_up.toml signed off, and signoff/mooring_id.toml ended open, with every failure on `signoff/pending`. The run took 6,182 s on 8 cores and 48,357 ngspice CPU seconds. That is within CI's 120-minute limit but over the project's 90 minutes and far past the 30-minute aim, as `signoff/pending` records.
+The table below comes from the last whole `.ci/run` on a fresh clone, of commit 0c7132b on 2026-12-27, which ran `signoff run` on signoff/core4.toml, signoff/mooring_id.toml and signoff/start_up.toml side by side (through `make test`). signoff/core4.toml and signoff/start_up.toml signed off, and signoff/mooring_id.toml ended open, with every failure on `signoff/pending`. The run took 6,331 s on 8 cores and 49,480 ngspice CPU seconds. An earlier run that day, on the commit before the model's draws were written once as packages, gave the same figures in 6,182 s and 48,357 CPU seconds. That is within CI's 120-minute limit but over the project's 90 minutes and far past the 30-minute aim, as `signoff/pending` records.
 
 The column "Netlist" says what each row simulated. "Extracted core" means the drawn four-slice core, extracted with capacitance only, with every other block on its schematic. The slice benches (`slice_screen`, `slice_decide`, `model_params`) screen one slice on its schematic with the extracted DP and DN wiring added as a load, and the bias block's benches run schematics only. In `slice_screen`, `core_flips` and `model_params` the bias block's outputs are held at the operating point of each draw, behind the block's own output resistance. The model rows come from the SystemVerilog slice model, whose parameters each bench extracts from its own schematic slice.
 
@@ -77,27 +77,27 @@ The same run printed a latch offset sigma of 2.34, 2.30 and 2.63 nA against a pa
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
-| `top` | 6 | 3,668 to 4,018 | 22,835 |
-| `core_flips` | 96 | 115 to 174 | 13,950 |
-| `slice_screen` | 256 | 13 to 24 | 4,103 |
-| `top_abort` | 1 | 1,860 | 1,860 |
-| `margin_in_place` | 3 | 311 to 319 | 944 |
-| `model_params` | 96 | 4 to 17 | 885 |
-| `top_iref_absent` | 1 | 830 | 830 |
-| `slice_screen_real_bias` | 16 | 47 to 58 | 823 |
-| `last_tap` | 96 | 5 to 10 | 614 |
-| `latch_offset` | 96 | 4 to 7 | 408 |
-| `margin_reference` | 384 | 0 to 1 | 217 |
-| `bias_op` | 3 | 52 to 54 | 159 |
-| `latch_minimum_fingers` fault, `model_params` | 32 | 4 to 6 | 149 |
-| `latch_minimum_input` fault, `model_params` | 32 | 4 to 6 | 141 |
-| `slice_decide` | 3 | 41 to 50 | 134 |
-| `margin_drain_switch` fault, `slice_decide` | 3 | 38 to 47 | 125 |
-| `delay_taps` | 5 | 21 to 24 | 112 |
-| `core4_decide` | 3 | 21 to 22 | 64 |
-| `model_hd` | 1 | 5 | 5 |
+| `top` | 6 | 3,483 to 3,918 | 21,961 |
+| `core_flips` | 96 | 131 to 199 | 15,460 |
+| `slice_screen` | 256 | 13 to 26 | 3,990 |
+| `top_abort` | 1 | 1,711 | 1,711 |
+| `margin_in_place` | 3 | 363 to 393 | 1,124 |
+| `model_params` | 96 | 5 to 17 | 970 |
+| `slice_screen_real_bias` | 16 | 48 to 65 | 945 |
+| `last_tap` | 96 | 6 to 13 | 745 |
+| `top_iref_absent` | 1 | 738 | 738 |
+| `latch_offset` | 96 | 4 to 8 | 458 |
+| `margin_reference` | 384 | 0 to 1 | 305 |
+| `bias_op` | 3 | 75 to 79 | 229 |
+| `latch_minimum_fingers` fault, `model_params` | 32 | 4 to 7 | 174 |
+| `latch_minimum_input` fault, `model_params` | 32 | 4 to 7 | 167 |
+| `slice_decide` | 3 | 48 to 56 | 154 |
+| `margin_drain_switch` fault, `slice_decide` | 3 | 42 to 50 | 140 |
+| `delay_taps` | 5 | 22 to 36 | 138 |
+| `core4_decide` | 3 | 20 to 23 | 64 |
+| `model_hd` | 1 | 6 | 6 |
 
-Every row outside the model that this table lists gave the same figures as the run before on the same netlist, on 2026-12-26, which took 4,826 s and 37,785 CPU seconds. The same decks ran 10 to 45 % longer this time (`top` 3,668 to 4,018 s a run against 2,816 to 3,158 s, `core4_decide` 21 to 22 s against 14 to 15 s), and `delay_taps` took 20.5 s at tt on the otherwise idle machine after the run, against 17 to 19 s in the run before, so the machine itself ran slower. The model's benches and faults added about 2,400 CPU seconds, of which the parameter runs of `slice_screen` took about 1,100. Two rows are met with little room. The screen power of sample 2 at tt is 0.56 uW under its limit, and the idle current after an abort is 1.5 nA under its limit. What takes slot 15's in-place margin lower on the drawn core than on the schematic has not been traced.
+Every row outside the model that this table lists gave the same figures as the run before on the same netlist, on 2026-12-26, which took 4,826 s and 37,785 CPU seconds. The same decks ran 10 to 45 % longer this time (`top` 3,483 to 3,918 s a run against 2,816 to 3,158 s, `core4_decide` 20 to 23 s against 14 to 15 s), and `signoff sim signoff/mooring_id.toml delay_taps --corner tt` took 20.5 s on the otherwise idle machine between the two runs of that day, against 17 to 19 s under load in the run before, so the machine itself ran slower. The model's benches and faults added about 2,400 CPU seconds, of which the parameter runs of `slice_screen` took about 1,100. Two rows are met with little room. The screen power of sample 2 at tt is 0.56 uW under its limit, and the idle current after an abort is 1.5 nA under its limit. What takes slot 15's in-place margin lower on the drawn core than on the schematic has not been traced.
 
 Outside CI, `make equal-supplies` runs the whole circuit at the two equal-supply ends and `make top-faults` runs an abort and restart beside the undisturbed screen. doc/crossings.md holds a `make crossings` run of the schematic core before it was drawn, in which every row was met at all eight crossings. doc/equal_supplies.md holds a run made before the reference check's enable became a NOR gate with BIAS_EN, and doc/top_faults.md a run of the earlier restart deck before the check existed. `signoff/pending` lists those three records to renew.
 

@@ -47,7 +47,7 @@ EN low at any time returns the controller to idle, lowers ID_VALID and holds DEC
 
 ## Behavioural model
 
-A SystemVerilog model of the macro, model/mooring_id_model.sv, runs the controller around sixteen real-number slices, each deciding Q = (dI + s Im - Ioff + n > 0) with parameters extracted from slice simulations. Beside each of 256 transistor screens at typical the model gave the same bit on every instance that the transistors left unmasked. Over 128 model dies drawn from typical slice parameters and the kit's mismatch coefficients, the mean Hamming distance between two IDs is 7.69 bits, with a sigma of 2.03 bits. doc/model.md gives the model, its extraction and the run behind these figures.
+A SystemVerilog model of the macro, model/mooring_id_model.sv, runs the controller around sixteen real-number slices, each deciding Q = (dI + s Im - Ioff + n > 0) with parameters extracted from slice simulations. Beside each of 256 transistor screens at typical the model gave the same bit on every instance that the transistors left unmasked. Over 128 model dies drawn from typical slice parameters and the kit's mismatch coefficients, the mean Hamming distance between two IDs is 7.69 bits, with a sigma of 2.03 bits. These figures come from the sign-off run of commit 0c7132b on 2026-12-27, with the transistor slice on its schematic, and doc/model.md gives the model and its extraction.
 
 ![Hamming distance between the IDs of 128 model dies](hamming.png)
 

@@ -37,7 +37,7 @@ The drift budget of 0.5 Im was set for a pair near balance, where both devices c
 
 ## Results
 
-The figures below are from the sign-off run of a fresh clone on 2026-12-27, with the slice on its schematic.
+The figures below are from the sign-off run of a fresh clone of commit 0c7132b on 2026-12-27, with the slice on its schematic, and the model where the row says so.
 
 | Figure | Result |
 |---|---|
@@ -50,7 +50,7 @@ The figures below are from the sign-off run of a fresh clone on 2026-12-27, with
 | sigma of Ioff at tt, 32 draws | 1.99 nA |
 | mean Hamming distance of 128 model dies | 7.69 bits, sigma 2.03 over the 8,128 pairs |
 | ones and masked shares of the model dies | 0.398 and 0.192 |
-| `slice_screen` CPU time a sample | 13 to 24 s, 16.0 s on average, of which the parameter run took 4.2 s |
+| `slice_screen` CPU time a sample | 13 to 26 s, 15.6 s on average, against 9.8 s before the model; the parameter run took 4.2 s on average in the run before on the same day |
 
 `model_hd` takes the spread of a pair device from the kit's mismatch coefficients, through a threshold sweep of a mismatch-free device at typical, and gives sigma(dI) = 227 nA, 6 % under the 242 nA that `latch_offset` measured at tt in the same run. doc/hamming.png, written by benches/model_hd.py in the sign-off run, shows the histogram of the distances.
 
