@@ -18,7 +18,9 @@ rmp mp_drive mp 1k
 vmn mn_drive 0 pwl(0 0 16.002u 0 16.003u {vdd})
 rmn mn_drive mn 1k
 
-xdut ck mp mn vbc vbm q v vdda 0 slice
+* the slice's own supply current, apart from the bias block's in the screen on the bias block
+vslicesupply vdda slice_vdda 0
+xdut ck mp mn vbc vbm q v slice_vdda 0 slice
 xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f
 
@@ -44,6 +46,8 @@ inoise xdut.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_sigma} 0)
 .meas tran fall_p when v(xdut.dp)='vdd/2' fall=1
 .meas tran fall_n when v(xdut.dn)='vdd/2' fall=1
 .meas tran skew_ns param='(fall_n - fall_p) * 1e9'
+.meas tran screen_charge integ i(vslicesupply) from=0.5u to=24.5u
+.meas tran screen_energy_pj param='screen_charge * vdd * 1e12'
 
 .control
 set num_threads=1
