@@ -9,7 +9,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl generated test unit controller layout layout-rules picture hamming signoff crossings equal-supplies top-faults clean
+.PHONY: all rtl generated test unit controller layout layout-rules picture hamming signoff crossings equal-supplies top-faults screen-power-draw clean
 
 all: rtl
 	$(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --at vddd=1.2 --samples 2 | tee build/top.log
@@ -100,6 +100,15 @@ top-faults: rtl
 	status=0; $(RESTART_COMMAND) > build/top_faults.log 2>&1 || status=1; \
 	$(PYTHON) benches/top_faults.py build/top_faults "$(RESTART_COMMAND)" > doc/top_faults.md || status=1; \
 	exit $$status
+
+# The whole circuit at tt on the two dies of seed 34, outside CI. On the latch whose tail opened with the slice clock
+# its second die drew 20.08 uW, so the seed is kept as a case of the screen power. A netlist edit draws other dies
+# from the same seed.
+SCREEN_POWER_COMMAND := $(SIGNOFF) sim signoff/mooring_id.toml top --corner tt --seed 34 --samples 2 -j 2 --out build/screen_power_draw
+
+screen-power-draw: rtl
+	mkdir -p build
+	$(SCREEN_POWER_COMMAND) | tee build/screen_power_draw.log
 
 clean:
 	rm -rf build

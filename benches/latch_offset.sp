@@ -34,10 +34,8 @@ vtiltn vbc gate_n dc 0
 vck ck_drive 0 pwl(0 0 5n 0 6n {vdd})
 rck ck_drive ck 1k
 
-* latch and its tail clock inverter, loaded as in the slice
-xdut ck ckb dp dn q v vdda 0 latch
-xckp ckb ck vdda vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xckn ckb ck 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* latch, loaded as in the slice
+xdut ck dp dn q v vdda 0 latch
 xwiring dp dn slice_wiring
 xqload q 0 cparasitic c=5f
 xvload v 0 cparasitic c=5f

@@ -43,9 +43,6 @@ inoise xdut.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_sigma} 0)
 * taken here.
 .option method=gear
 
-.meas tran fall_p when v(xdut.dp)='vdd/2' fall=1
-.meas tran fall_n when v(xdut.dn)='vdd/2' fall=1
-.meas tran skew_ns param='(fall_n - fall_p) * 1e9'
 .meas tran screen_charge integ i(vslicesupply) from=0.5u to=24.5u
 .meas tran screen_energy_pj param='screen_charge * vdd * 1e12'
 

@@ -179,8 +179,10 @@ XCHECKSWITCH check_source BIAS_EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.05
 * regeneration inside a long time step that ended a whole-circuit run.
 XCHECKOFFP bias_off BIAS_EN VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 XCHECKOFFN bias_off BIAS_EN VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
-XCHECKP enable_stack check_node VDDA VDDA sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, so a check node a little below VDDA leaks little through it
-XCHECKPOFF enable bias_off enable_stack VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, in series with the long pmos
+* The BIAS_EN device sits at VDDA. Below the long device its falling gate drove the node between them 1.4 V under
+* VSSA while the check node still held the long device off, and a whole-circuit run stopped as the check then turned.
+XCHECKP enable check_node enable_stack VDDA sg13_lv_pmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, so a check node a little below VDDA leaks little through it
+XCHECKPOFF enable_stack bias_off VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, in series with the long pmos
 XCHECKN enable check_node VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum
 XCHECKNOFF enable bias_off VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum, holds the enable low while BIAS_EN is low
 

@@ -1,4 +1,4 @@
-.subckt latch CK CKB DP DN Q V VDDA VSSA
+.subckt latch CK DP DN Q V VDDA VSSA
 
 * integration node precharge
 XPDP1 DP CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ one of two fingers interleaved with XPDN, 0.49 um2 in all, 25 times the pair
@@ -7,7 +7,12 @@ XPDN1 DN CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u p
 XPDN2 DN CK VDDA VDDA sg13_lv_pmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XPDP2
 
 * second stage
-XPT T CKB VDDA VDDA sg13_lv_pmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ tail held near 3.2 uA by its length, since it conducts until DP and DN have fallen
+* The tail opens in two steps. XPEA or XPEB conducts once DP or DN has fallen a PMOS threshold below VDDA, and
+* their length keeps the current that the input devices sink before the decision small. XPT joins once the flag
+* net VB falls, so a decision takes little energy from the tail however slowly the pair discharges DP and DN.
+XPEA T DP VDDA VDDA sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ long, about 0.5 uA with DP at half the supply, while OA and OB are still held low
+XPEB T DN VDDA VDDA sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ equal to XPEA, so DP and DN carry equal loads
+XPT T VB VDDA VDDA sg13_lv_pmos w=0.3u l=3.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ full tail after the decision, near 3.2 uA by its length
 XNIA1 OA DP VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ one of two fingers interleaved with XNIB, 0.49 um2 input, offset near 1 % of I_C
 XNIA2 OA DP VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ second finger of XNIA
 XNIB1 OB DN VSSA VSSA sg13_lv_nmos w=0.35u l=0.7u as=0.119p ad=0.119p ps=1.38u pd=1.38u $ equal to XNIA1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings below came from reading the plan against the specification. Each was shown with a failing case, and the plan was changed before design started. The second table holds the cases found by a later reading of the plan. A test or run marked *later* does not exist yet, and the part it needs is listed in ``signoff/pending``, as is every run kept outside CI.
+The findings below came from reading the plan against the specification. Each was shown with a failing case, and the plan was changed before design started. The later tables hold the cases found by later readings of the design. A test or run marked *later* does not exist yet, and the part it needs is listed in ``signoff/pending``, as is every run kept outside CI.
 
 Findings on the plan
 --------------------
@@ -104,7 +104,7 @@ Findings on the first cut
    * - 10
      - ``slice_decide`` has no mismatch, so a latch drawn too small would pass every row with an offset of zero.
      - medium
-     - The ``latch_offset`` bench runs the latch and its tail clock inverter alone. DP and DN are discharged by two copies of the CGU device, with the kit's mismatch switched off on them alone (``mm_ok=0``), through a copy of the ground switch, and biased from 2 uA into a 16-finger replica as in the bias block. A gate imbalance between the two sinks is found by a 10-step bisection of 150 ns transients and read as a current from copies of the sinks whose drains sit at the middle of a decision. A CGU pair of the same sample, under mismatch, gives the pair difference at the same drain voltage. The latch is listed as a cell, so the bench takes its netlist from the library. The goal ``latch_offset_share`` holds the largest ratio of offset sigma to pair-difference sigma over the three corners to at most 0.05, one pair of rows a corner.
+     - The ``latch_offset`` bench runs the latch alone. DP and DN are discharged by two copies of the CGU device, with the kit's mismatch switched off on them alone (``mm_ok=0``), through a copy of the ground switch, and biased from 2 uA into a 16-finger replica as in the bias block. A gate imbalance between the two sinks is found by a 10-step bisection of 150 ns transients and read as a current from copies of the sinks whose drains sit at the middle of a decision. A CGU pair of the same sample, under mismatch, gives the pair difference at the same drain voltage. The latch is listed as a cell, so the bench takes its netlist from the library. The goal ``latch_offset_share`` holds the largest ratio of offset sigma to pair-difference sigma over the three corners to at most 0.05, one pair of rows a corner.
      - ``signoff sim signoff/mooring_id.toml latch_offset --corner CORNER --samples 32 -j 2`` at tt, ss_cold and ff_hot, from the schematic: offset sigma 2.45, 2.31 and 3.01 nA against pair-difference sigma 224, 247 and 206 nA, ratios 0.011, 0.009 and 0.015, at 1.9 to 4.0 CPU seconds a run and about 240 for all 96. The same runs on a copy of the latch with its input pair at w=0.15u l=0.13u give 11.4, 11.8 and 12.6 nA, ratios 0.051, 0.048 and 0.061, and the goal fails.
    * - 11
      - A ``top`` run took 41 to 46 CPU minutes and 3 of 10 stopped with a time step too small, and CI came within 10 minutes of its limit.
@@ -139,6 +139,24 @@ Findings on the corners and mismatch work
      - medium
      - The row runs on 128 samples, and a second row, ``margin_cgu_spread``, holds the spread of the margin over the die's own CGU current to at most 0.25. Both currents are read on mismatch-free copies of the slice's margin device and CGU device at the die's VBM and VBC.
      - ``margin_reference``, 128 samples at every corner in CI. ``signoff sim signoff/mooring_id.toml margin_reference --samples 128 -j 2`` (schematic, before the reference check, which leaves every draw of the block as it was) read 0.133 to 0.218 for the spread against IREF and 0.072 to 0.138 against the die's CGU current. The sign-off run of a fresh clone read 0.173, 0.218 and 0.133 against IREF and 0.095, 0.138 and 0.071 against the CGU current at tt, ss_cold and ff_hot.
+
+Findings on the drawn core and the model
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15
+     - The latch tail conducted until DP or DN fell, so a decision's energy followed 1/I of the pair.
+     - medium
+     - The tail opens through long DP- and DN-gated devices, and fully once VB falls.
+     - ``slice_screen_energy``, every draw
 
 VBM droop in place
 ------------------

@@ -589,3 +589,60 @@ Drift taken from the slope of the pair
 --------------------------------------
 
 ``model_params`` first scaled the typical dI by the change, from typical to the corner, in the current difference that a 1 mV gate difference gives a mismatch-free pair, and took what was left as the drift that a threshold difference does not explain. In 32 samples at each of ss_cold and ff_hot (``signoff sim signoff/mooring_id.toml model_params --corner ss_cold,ff_hot --samples 32``, schematic slice) that read up to 3.01 Im, in draws whose larger device carries 400 to 700 nA. A second form scaled the log ratio of the pair currents by the change in gm/I, as the weak-inversion law has it. A mismatch-free pair with a gate difference of 1, 20, 40 and 60 mV gave a change of its log ratio from typical to ss_cold of 1.305, 1.280, 1.251 and 1.224 times, so at those currents the devices have left weak inversion and a pure threshold difference already leaves a residue under either form. Each device's typical current is now matched on the gate sweep of a mismatch-free device at typical, and the threshold shift so found is carried to the corner's sweep, which leaves nothing for a pure threshold difference at any current. In a second run of the same command, 60 of whose 64 samples completed, the row then read at most 0.92 Im at ss_cold and 0.45 Im at ff_hot. It is still missed at ss_cold and stands open, as the slice model notes explain. The four samples that did not complete were started while the parameter script was being edited.
+
+Screen power that followed the pair current
+-------------------------------------------
+
+A whole-circuit run at tt on the second die of seed 34 (``signoff sim signoff/mooring_id.toml top --corner tt --seed 34 --samples 2``, extracted core) drew 20.08 uW, over the 20 uW limit, while the two draws of CI read 15.65 and 19.44 uW. The second-stage tail XPT, opened by the inverted slice clock, conducted from the start of each decision until DP and DN had fallen far enough to release OA and OB. Only the pair's own current discharges those nodes through about 16 fF of extracted wiring and the latch gates, so a slice's decision energy went as 1/I of its weaker pair device, and minimum-area devices in weak inversion spread widely from die to die. The share row ``slice_screen_energy`` showed it over the 256 draws of ``slice_screen``: samples 1 to 6 at tt read 7.06 to 25.18 pJ against the 21 pJ share, and sample 3, whose pair carries 69.9 nA on average, was over it.
+
+Energy of one decision of a slice alone on the schematic, at tt, with a pair current of 461, 177, 80.7 and 35.5 nA, for each trial tail:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail
+     - 461 nA
+     - 177 nA
+     - 80.7 nA
+     - 35.5 nA
+   * - opened by the slice clock (the landed latch)
+     - 0.247 pJ
+     - 0.477 pJ
+     - 0.901 pJ
+     - 1.64 pJ
+   * - gated by DP and DN in series with the clock device
+     - 0.162 pJ
+     - 0.263 pJ
+     - 0.444 pJ
+     - 0.632 pJ
+   * - opened by VB, with an 8 um bleeder opened by DP or DN
+     - 0.150 pJ
+     - 0.182 pJ
+     - 0.245 pJ
+     - 0.215 pJ
+   * - opened by VB, with 2 um devices gated by DP and DN
+     - 0.144 pJ
+     - 0.199 pJ
+     - 0.297 pJ
+     - 0.190 pJ
+   * - opened by VB, with 1 um devices gated by DP and DN
+     - 0.155 pJ
+     - 0.235 pJ
+     - 0.373 pJ
+     - 0.348 pJ
+
+The 2 um devices resolved too slowly on a copy of ``core4_decide`` (150, 160 and 150 ns at tt, ss_cold and ff_hot, against 114, 107 and 121 ns for the landed latch), while 1 um gave 130, 138 and 128 ns. The tail now opens in two steps. XPEA and XPEB, 1 um long and gated by DP and DN, conduct once either node has fallen a PMOS threshold below VDDA, and XPT joins when the flag net VB falls after the decision. The inverter that made the tail clock is gone. In the same copy of ``core4_decide`` the four slices and the bias block drew 6.06 pJ a decision against 7.30 pJ for the landed latch. XPEB sits beside the DN trunk in the drawn core, mirrored from XPEA, so that both nodes carry the same gate load, and DP's extracted wiring went from 20.34 fF in the first placement to 19.39 fF.
+
+The share assumes that a slice on the schematic charges 0.21 pJ a decision less than the drawn one, from 6.04 pJ on the extracted core against 5.19 pJ on the schematic in that copy, for four slices. With the new latch ``slice_screen`` at tt read 3.49 to 12.72 pJ over 255 complete draws, a ones fraction of 0.553, a masked fraction of 0.216, and no disagreement with the model (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice), and 3.50 to 12.64 pJ with 0.457 and 0.199 over all 256 draws of ``--seed 2``. CASE_PLACEHOLDER
+
+The planted fault ``latch_minimum_fingers`` read 5.35 nA over CI's 32 draws of ``model_params`` at tt, against 6.48 nA on the landed latch. Over 128 draws it read 6.82 nA on the new latch against 6.87 nA on the landed one, so the fault's figure did not move, and the smaller figure in CI comes from which dies were drawn.
+
+Time step too small after BIAS_EN rises
+---------------------------------------
+
+The first whole-circuit run of the new latch at ss_cold stopped with a time step too small 13 ns after BIAS_EN rose. In the reference check's NOR gate the BIAS_EN device sat below the long device on VDDA, and as its gate fell it kicked the node between them to -1.44 V while the check node still held the long device off. The two devices now sit the other way round, BIAS_EN's on VDDA, which keeps the node between them above VSSA. The instance order is unchanged, so the mismatch draws of the other devices are too. Both of CI's draws at ss_cold then gave ID_VALID in 63 cycles (``signoff sim signoff/mooring_id.toml top --corner ss_cold --samples 2``, extracted core).
+
+A measure that no row reads
+---------------------------
+
+``slice_screen`` measured when DP and DN first fell through half the supply and printed the skew between them, which no row reads. In sample 173 with the new latch DP fell only to 0.976 V, the measure found no crossing, and signoff counted the run as failed. The measures were removed.

@@ -45,13 +45,15 @@ SWAP.update({value: key for key, value in SWAP.items()})
 
 PTAP = ("tap", "ptap1", None, None, ["VSSA"], [])
 NTAP = ("tap", "ntap1", None, None, ["VDDA"], [])
+# own-diffusion dummy, gate, source, drain and body on VSSA, so that LVS drops it as shorted
+DUMMY = ("dummy", "nmos", 0.15, 0.13, ["VSSA", "VSSA"], ["VSSA"])
 
-# The clock inverter's NMOS and the flag inverter's NMOS are at minimum width and can't be halved, so they take
-# each other's place at the two ends of the row. The switch XSW and the PMOS of both inverters are drawn as two
-# halves, one on each side, that LVS merges.
+# The flag inverter's NMOS is at minimum width and can't be halved, so an own-diffusion dummy takes its mirrored
+# place at the other end of the row. The switch XSW and the flag inverter's PMOS are drawn as two halves, one on
+# each side, that LVS merges.
 NMOS_HALF = [
     PTAP,
-    ("XNCK", "nmos", 0.15, 0.13, ["CKB", "VSSA"], ["CK"]),
+    ("XNV", "nmos", 0.15, 0.13, ["V", "VSSA"], ["VB"]),
     ("XNQ1", "nmos", 0.15, 0.13, ["Q", "VSSA"], ["OB"]),
     ("XNQ2", "nmos", 0.15, 0.13, ["VSSA", "Q"], ["QB"]),
     ("XNV1", "nmos", 0.15, 0.13, ["VB", "VSSA"], ["OA"]),
@@ -64,15 +66,13 @@ NMOS_HALF = [
     ("XMP", "nmos", 0.3, 2.0, ["SP", "DP"], ["VBM"]),
     ("XNIA1", "nmos", 0.35, 0.7, ["OA", "VSSA"], ["DP"]),
     ("XNIB1", "nmos", 0.35, 0.7, ["VSSA", "OB"], ["DN"]),
-    # own-diffusion dummy, gate, source, drain and body on VSSA, so that LVS drops it as shorted
-    ("dummy", "nmos", 0.15, 0.13, ["VSSA", "VSSA"], ["VSSA"]),
+    DUMMY,
 ]
 NMOS_AXIS = ("XM1 XM2", "nmos", 0.3, 0.13, ["DP", "S", "DN"], ["VBC", "VBC"])
-NMOS_ENDS = {"XNCK": ("XNV", "nmos", 0.15, 0.13, ["VSSA", "V"], ["VB"])}
+NMOS_ENDS = {"XNV": DUMMY}
 
 PMOS_HALF = [
     NTAP,
-    ("XPCK", "pmos", 0.15, 0.13, ["CKB", "VDDA"], ["CK"]),
     ("XPV", "pmos", 0.15, 0.13, ["V", "VDDA"], ["VB"]),
     ("XPQ1", "pmos", 0.3, 0.13, ["QX", "VDDA"], ["OB"]),
     ("XPQ2", "pmos", 0.3, 0.13, ["Q", "QX"], ["QB"]),
@@ -82,8 +82,9 @@ PMOS_HALF = [
     ("XPXB1", "pmos", 0.35, 0.7, ["T", "OB"], ["OA"]),
     ("XPDP1", "pmos", 0.35, 0.7, ["VDDA", "DP"], ["CK"]),
     ("XPDN1", "pmos", 0.35, 0.7, ["DN", "VDDA"], ["CK"]),
+    ("XPEB", "pmos", 0.15, 1.0, ["VDDA", "T"], ["DN"]),
 ]
-PMOS_AXIS = ("XPT", "pmos", 0.3, 3.2, ["VDDA", "T", "VDDA"], ["CKB", "CKB"])
+PMOS_AXIS = ("XPT", "pmos", 0.3, 3.2, ["VDDA", "T", "VDDA"], ["VB", "VB"])
 PMOS_ENDS = {"XPV1": ("XPV2", "pmos", 0.3, 0.13, ["VX", "VB"], ["OB"])}
 
 SHARED = ["VSSA", "VDDA", "VBC", "VBM", "MP", "MN"]

@@ -129,6 +129,7 @@ The four-slice core is drawn by `layout/core4.py` from the kit's device cells, o
 | `make crossings` | runs each block's shortest bench at the crossings of process, supply and temperature, with the passives against the devices and at the two equal-supply ends, outside CI, and writes the results into doc/crossings.md |
 | `make equal-supplies` | runs the whole circuit at ss_cold with both supplies at 1.08 V and at ff_hot with both at 1.32 V, two samples each, outside CI, and writes the results into doc/equal_supplies.md |
 | `make top-faults` | runs the whole circuit at tt through an abort and restart beside the undisturbed screen, two samples each, outside CI, and writes the results into doc/top_faults.md |
+| `make screen-power-draw` | runs the whole circuit at tt on the two dies of seed 34, outside CI, a case of the screen power on a die with weak pairs |
 
 The tools are ngspice 45 with the IHP SG13G2 kit in `$PDK_ROOT`, Icarus Verilog, KLayout's Python in `$PYTHON_EXE` (by default /opt/eda/bin/python3) for the kit's device cells, Python 3 with NumPy, Matplotlib, pytest and the klayout module, and `signoff`. `.ci/run` installs the Python packages into a virtual environment under build/venv, calls `make test`, and prints the ngspice CPU time of each bench and the wall time of the whole run.
 

@@ -16,9 +16,10 @@ Each row is drawn from its outer end to the axis of the slice and then mirrored,
 | latch input pair XNIA, XNIB | two fingers each, interleaved A B A B |
 | cross-coupled pairs XNXA, XNXB and XPXA, XPXB | two fingers each, interleaved A B A B |
 | precharge pair XPDP, XPDN | two fingers each, interleaved A B A B |
-| ground switch XSW, PMOS of the clock and flag inverters | drawn as two halves, one on each side of the axis |
+| ground switch XSW, PMOS of the flag inverter | drawn as two halves, one on each side of the axis |
 | tail XPT | one two-finger device on the axis |
-| NMOS of the clock and flag inverters | at minimum width, so they take each other's place at the two ends of the NMOS row |
+| tail enable pair XPEA, XPEB | one device a side, each on the side where the trunk of its gate net runs |
+| NMOS of the flag inverter | at minimum width, so a dummy takes its mirrored place at the other end of the NMOS row |
 
 The dummies sit on diffusion of their own with gate, source, drain and body on VSSA, so LVS drops them as shorted devices. The pairs are interleaved A B A B rather than A B B A, because with the mirrored rows A B B A could not give both sides of a pair equal routing.
 
@@ -28,14 +29,14 @@ Each half of an NMOS row has three ptap1 ties, so no part of an N+ area lies mor
 
 ## Sign-off figures
 
-These figures come from `signoff run signoff/core4.toml` on 2026-12-26, on the extracted core (capacitance only).
+These figures come from `signoff run signoff/core4.toml` on 2026-12-27, on the extracted core (capacitance only).
 
 | Figure | Value |
 |---|---|
 | DRC, kit deck | no violation |
 | LVS | 160 devices and 18 ports match |
-| area | 5,056.9 um2 (45.6 by 110.8 um) |
-| wiring capacitance | 1,331.9 fF in 811 capacitors |
+| area | 5,133.6 um2 (45.6 by 112.5 um) |
+| wiring capacitance | 1,210.0 fF in 722 capacitors |
 | `core4_decisions`, wrong or unresolved decisions | 0 at tt, ss_cold and ff_hot |
 | LU.b violations (`layout/kit_rules.py`) | 0 |
 | wide-metal spacing violations (`layout/kit_rules.py`) | 0 |
@@ -44,17 +45,17 @@ The wiring capacitance of the main nets of each slice, read from the extracted n
 
 | Net | Wiring capacitance |
 |---|---|
-| DP, DN | 16.20 fF, 16.15 fF, of which 1.93 fF between them |
-| OA, OB | 44.77 fF, 44.96 fF, of which 7.79 fF between them |
-| S | 12.57 fF |
-| VBC, VBM (shared) | 37.95 fF, 49.88 fF, of which 0.18 fF between VBM and the flag net VB of each slice |
-| MP, MN (shared) | 14.83 fF each |
+| DP, DN | 19.39 fF, 19.42 fF, of which 2.20 fF between them |
+| OA, OB | 48.05 fF, 48.27 fF, of which 8.44 fF between them |
+| S | 12.31 fF |
+| VBC, VBM (shared) | 38.44 fF, 50.12 fF, of which 0.18 fF between VBM and the flag net VB of each slice |
+| MP, MN (shared) | 15.94 fF each |
 
-The schematic of the slice carried 1 fF on DP and DN before the core was drawn. The benches that screen a slice alone (`slice_screen`, `slice_decide`) and the latch bench now load DP and DN with 14 fF each to ground, about the extracted figure without the coupling between them.
+The gates of the tail enable pair put DP and DN into the channel below the PMOS row, which adds about 3 fF of wiring to each. Each device of the pair sits on the side where the trunk of its gate net runs, which keeps that track short (20.34 fF on DP with the devices the other way round). The benches that screen a slice alone (`slice_screen`, `slice_decide`) and the latch bench load DP and DN with 17 fF each to ground, about the extracted figure without the coupling between them.
 
 ## Simulation cost
 
-The extracted core adds 1,332 fF of wiring in 811 capacitors to every simulation that holds it. `signoff sim signoff/mooring_id.toml core_flips --corner tt --samples 2` took 109.9 and 108.6 CPU seconds a run on the schematic core and 135.6 and 133.8 s on the extracted core, about 24 % more. The first 14 us of the whole-circuit deck `top` at tt, without mismatch, took 351.6 CPU seconds on the schematic core and 367.2 s on the extracted one, about 4 % more, since the four cores are a small part of the circuit. Both comparisons were run on the layout before VBC and VBM were shielded and the latch tail lengthened, which had about 84 fF less wiring than the final one. In the sign-off run of the final layout a `core_flips` run took 102 to 142 CPU seconds and a whole-circuit `top` run 2,816 to 3,158 s, eight runs at a time. The last sign-off run on the schematic core took 2,862 to 3,118 s a `top` run on another day of the same shared machine, so only the paired runs above compare the two netlists. The sign-off run's figures for every bench are in the README.
+The extracted core adds 1,210 fF of wiring in 722 capacitors to every simulation that holds it. `signoff sim signoff/mooring_id.toml core_flips --corner tt --samples 2` took 109.9 and 108.6 CPU seconds a run on the schematic core and 135.6 and 133.8 s on the extracted core, about 24 % more. The first 14 us of the whole-circuit deck `top` at tt, without mismatch, took 351.6 CPU seconds on the schematic core and 367.2 s on the extracted one, about 4 % more, since the four cores are a small part of the circuit. Both comparisons were run on an earlier layout, before VBC and VBM were shielded and the latch tail was changed, with about 1,248 fF of wiring. In the sign-off run of the final layout a `core_flips` run took 102 to 142 CPU seconds and a whole-circuit `top` run 2,816 to 3,158 s, eight runs at a time. The last sign-off run on the schematic core took 2,862 to 3,118 s a `top` run on another day of the same shared machine, so only the paired runs above compare the two netlists. The sign-off run's figures for every bench are in the README.
 
 ## Rules measured by the project
 
