@@ -44,7 +44,7 @@ The column "Netlist" says what each row simulated. "Extracted core" means the dr
 |---|---|---|---|---|
 | ID valid after trigger, typical | at most 150 cycles | 63 cycles | tt, 2 samples | extracted core |
 | ID valid after trigger, every corner | at most 150 cycles | 63 cycles in all 6 runs | tt, ss_cold, ff_hot, 2 samples each | extracted core |
-| screen power | at most 20 uW | 15.65 and 19.44 uW | tt, 2 samples | extracted core |
+| screen power, VDDA with IREF, averaged while BIAS_EN is high (edges 2 to 31) | at most 20 uW | 15.65 and 19.44 uW | tt, 2 samples | extracted core |
 | ones fraction | 0.40 to 0.60 | 0.551 | tt, 256 samples | schematic slice |
 | masked fraction | at most 0.25 | 0.211 | tt, 256 samples | schematic slice |
 | model bit differs where the transistors leave it unmasked | share at most 0.03 | 0 | tt, 256 samples | schematic slice and model |

@@ -8,7 +8,7 @@ IREF flows into a diode-connected replica of 16 CGU devices (w=0.15u l=0.13u eac
 
 The margin bias is a copy of the replica current. The master, a stack of fingers at VBC, feeds a PMOS diode of 20 units, so each unit carries IREF/320. The master has 13 levels of four fingers (w=0.15u l=0.2u each). It carries the current of one replica finger over five times the replica's gate area, so its threshold mismatch against the replica (3.1 mV) is well below the replica's own (7 mV). A single CGU device in its place spread the margin current from die to die with a log sigma near 0.8. The fingers are 0.2 um long because a stack of minimum-length fingers lacks the drain-induced barrier lowering of a single device and drifts from a replica finger by -14% at ss_cold and +21% at ff_hot, while 0.2 um fingers stay within 6%. The master drain is held within 50 mV of VBC by a cascode, whose gate is made by a CGU device and a diode stacked and fed from VBP, so the master sees the replica's drain voltage. The unit legs (one always on, one, two and four switched by TRIMQ0 to TRIMQ2) feed VBM, the gate of a diode-connected copy of the slice margin device (w=0.3u l=2u). A leg is turned off by pulling its gates to VDDA.
 
-VBM is the margin replica, 20 fingers of the slice margin device fed by 20 copies of every unit leg, with a 3.75 pF MIM capacitor to VSSA. Each fall and rise of DP and DN couples about 0.5 fC into VBM through every margin device, so the sixteen slices move VBM by about 16 fC in each decision and again at precharge. With a single replica finger at 25 nA and about 0.2 pF on the net, VBM fell by 73 mV while the late slots integrated, and slot 15 decided with a fifth of its margin (benches/margin_in_place.sp at tt, schematic). The replica's 20-fold current lowers the impedance of the net and the capacitor holds the charge, so VBM now moves by about 2 mV. The code current in each finger is unchanged, so the margin of a slice still follows (TRIMQ + 1) x IREF/320. The capacitor (50 um by 50 um) can be drawn in the MIM layers above the core, where it takes no device area.
+VBM is the margin replica, 20 fingers of the slice margin device fed by 20 copies of every unit leg, with a 3.75 pF MIM capacitor to VSSA. Each fall and rise of DP and DN couples about 0.5 fC into VBM through every margin device, so the sixteen slices move VBM by about 16 fC in each decision and again at precharge. With a single replica finger at 25 nA and about 0.2 pF on the net, VBM fell by 73 mV while the late slots integrated, and slot 15 decided with a fifth of its margin (benches/margin_in_place.sp at tt, schematic). The replica's 20-fold current lowers the impedance of the net and the capacitor holds the charge, so VBM now moves by about 2 mV. The code current in each finger is unchanged, so the margin of a slice still steps with TRIMQ + 1, at about 1.5 times the replica's current (see Limitations). The capacitor (50 um by 50 um) can be drawn in the MIM layers above the core, where it takes no device area.
 
 The starve biases come from a stack at VBC that sinks about 250 nA from the VBP diode (PMOS w=1u l=1u). A copy of that diode feeds the VBN diode (NMOS w=1u l=1u). The sink has ten levels of three fingers (w=0.15u l=0.35u each), five times the replica's gate area, so its own mismatch adds little to the starve currents. At 0.35 um the stack sits closer to moderate inversion than the replica, with a gm/I near 15/V at tt against 21/V for 0.2 um fingers, so a shift of VBC from the replica's own mismatch moves the starve currents less.
 
@@ -33,9 +33,9 @@ The internal enable replaces BIAS_EN at every leg switch of the block and gates 
 
 ## Operation
 
-With BIAS_EN high and the reference check passed, the margin current in the replica diode is (TRIMQ + 1) x IREF/320.
+With BIAS_EN high and the reference check passed, each finger of the margin replica carries (TRIMQ + 1) x IREF/320. The table gives that current in one finger, and a slice's margin device carries more, as the limitations below describe.
 
-| TRIMQ code | Margin current |
+| TRIMQ code | Current in a replica finger |
 |---|---|
 | 0 | 6.25 nA |
 | 3 (default) | 25 nA |
@@ -124,7 +124,7 @@ With the reference present the check adds only gate load to VBC and draws the pu
 
 ## Limitations
 
-The CGU current in a slice is about 1.4 times IREF/16 at tt, because the replica drain sits at VBC while a slice drain sits near VDDA - 0.375 V. The margin device gains almost the same factor over the same drain voltage, so the margin ratio holds over the corners.
+The CGU current in a slice is about 1.4 times IREF/16 at tt, because the replica drain sits at VBC while a slice drain sits near VDDA - 0.375 V. The margin device gains almost the same factor over the same drain voltage, so the margin ratio holds over the corners. A slice's margin device sits at the gate voltage of a replica finger, but with its drain well above VBM, so it carries about 1.5 times the finger's current at tt (37.2 nA at code 3 in the operating point above, against 25 nA), and more at the low codes at ff_hot, where the replica is not saturated (21.2 nA at code 0, against 6.25 nA).
 
 At ff_hot VBM is only 28 mV at code 0, below the drain voltage at which the margin replica is saturated. The margin steps are then compressed (21.5 nA, 47.6 nA and 81.7 nA for codes 0, 3 and 7), while the default code still gives a ratio of 0.215.
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-mooring-id reads a 16-bit identity from sixteen bit slices. Each slice integrates the drain currents of a minimum-area NMOS pair (the current generation unit, CGU) on two precharged nodes, DP and DN, and a double-tail latch decides which node fell first. The latch's second stage takes only a small tail current until it resolves, and none before one of the two nodes has fallen a PMOS threshold below VDDA, so the energy of a decision depends little on how slowly a weak pair discharges the nodes. The pair devices sit in weak inversion at about 125 nA from a 16-finger replica fed by IREF, so a die's bit follows the local mismatch of its pair. A margin current of (TRIM + 1) x IREF/320 can be added on either side of the pair, and the controller uses it to find the bits that decide too close to balance.
+mooring-id reads a 16-bit identity from sixteen bit slices. Each slice integrates the drain currents of a minimum-area NMOS pair (the current generation unit, CGU) on two precharged nodes, DP and DN, and a double-tail latch decides which node fell first. The latch's second stage takes only a small tail current until it resolves, and none before one of the two nodes has fallen a PMOS threshold below VDDA, so the energy of a decision depends little on how slowly a weak pair discharges the nodes. The pair devices sit in weak inversion at about 1.4 times IREF/16 from a 16-finger replica fed by IREF, so a die's bit follows the local mismatch of its pair. A margin current can be added on either side of the pair, and the controller uses it to find the bits that decide too close to balance. TRIM sets it to (TRIM + 1) x IREF/320 in the bias block's replica. A slice's margin device sits at a higher drain voltage and carries about 1.5 times that at tt, and more at the low codes at ff_hot, as the bias block notes give.
 
 The macro has two supply domains. The controller and every pin except IREF are on VDDD. DECIDE, BIAS_EN, MP, MN and TRIMQ enter the analog domain through level shifters, and the slice outputs Q and V are read by the controller through buffers on VDDD. Either supply may lie anywhere from 1.08 V to 1.32 V, independently of the other.
 
@@ -53,4 +53,4 @@ A SystemVerilog model of the macro, model/mooring_id_model.sv, runs the controll
 
 ## Power and area
 
-The average analog supply power during the screen, IREF included, is given in the results table of the README with the run that measured it. The drawn four-slice core occupies 5,133.6 um2 (45.6 by 112.5 um), as `signoff run signoff/core4.toml` measured it on the layout. The other blocks are not drawn yet, so the area of the whole macro is not known.
+The screen power is the VDDA power, IREF included, averaged while BIAS_EN is high (edges 2 to 31). Its figure is given in the results table of the README with the run that measured it. The drawn four-slice core occupies 5,133.6 um2 (45.6 by 112.5 um), as `signoff run signoff/core4.toml` measured it on the layout. The other blocks are not drawn yet, so the area of the whole macro is not known.
