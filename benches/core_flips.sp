@@ -49,8 +49,9 @@ itypical3 xcore.xs3.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_typi
 
 * The default charge tolerance is larger than the gate charge of any device in the core, so the step was not
 * cut ahead of a latch turning regenerative, and 7 of 32 runs at ss_cold stopped with a time step too small.
-* It is set to 0.1 fC here, as in slice_screen.
-.option chgtol=1e-16
+* It is set to 0.1 fC here, as in slice_screen. reltol 1e-3 gave the flips and unmasked shares of 1e-4, and resolve
+* times within 1 %, in the comparison of the design failure notes at under half the CPU time.
+.option reltol=1e-3 chgtol=1e-16
 
 * VBC now sits behind the bias block's output resistance with a few tens of femtofarads, a node about five times
 * faster than the 5 ns step limit, and the undamped trapezoidal rule rang on it until two of 32 runs at ss_cold ended

@@ -13,7 +13,16 @@ def rows(words, per_line=16):
     return ["+ " + " ".join(words[start:start + per_line]) for start in range(0, len(words), per_line)]
 
 
-def deck():
+STRICT = [".option chgtol=1e-16 xtrtol=7"]
+LOOSE = [
+    "* The screen runs at reltol 1e-3, which gave the IDs, masks and valid cycles of 1e-4, and its screen power within",
+    "* 0.4 %, in the comparison of the design failure notes at under half the CPU time. The other whole-circuit decks",
+    "* keep 1e-4.",
+    ".option reltol=1e-3 chgtol=1e-16 xtrtol=7",
+]
+
+
+def deck(tolerance=LOOSE):
     bridged = ["clk", "rst_n", "en", "trim_low", "trim_high"] + [f"q{i}" for i in DOWN] + [f"v{i}" for i in DOWN]
     controller_inputs = ["d_clk", "d_rst_n", "d_en", "d_trim_low", "d_trim_high", "d_trim_high"] + [f"d_q{i}" for i in DOWN] + [f"d_v{i}" for i in DOWN]
     lines = [
@@ -71,7 +80,7 @@ def deck():
         "",
         "* Any XSPICE device lowers the truncation error factor to 1, and xtrtol puts it back to 7. The charge tolerance",
         "* of 0.1 fC lets the step be cut ahead of each latch regeneration, where longer steps ended in a NaN iterate.",
-        ".option chgtol=1e-16 xtrtol=7",
+        *tolerance,
         "",
         ".control",
         "set num_threads=1",
@@ -109,7 +118,7 @@ def with_clocks(text):
 
 def iref_absent_deck():
     """The top deck with nothing on the IREF pin."""
-    text = deck().replace("* reference from a source with a real output impedance\niiref vdda iref dc 2u\nrirefout vdda iref 10meg\n",
+    text = deck(STRICT).replace("* reference from a source with a real output impedance\niiref vdda iref dc 2u\nrirefout vdda iref 10meg\n",
                           "* IREF left open\n", 1)
     return "* top_iref_absent: the top deck with no reference current\n" + with_clocks(text).split("\n", 1)[1]
 
@@ -125,12 +134,21 @@ def enable_source(*edges):
     return "ven en 0 pwl(" + " ".join(points) + ")"
 
 
+QUIET_SHUNT = [
+    "* The shunt of the sign-off options ties every node to ground through 10 GOhm, the devices' internal gate nodes too,",
+    "* and drew about 66 nA of the 92 nA that the idle macro took from VDDA at tt. It is raised here, where the idle",
+    "* current is measured.",
+    ".option rshunt=1e12",
+]
+
+
 def interrupted_deck(title, about, stop, edges):
     """The top deck with EN dropped in the plus phase, saving the slice clocks and the macro's own supply current."""
-    text = deck().replace("ven en 0 pwl(0 0 5.2u 0 5.202u {vddd})", enable_source(*edges), 1)
+    text = deck(STRICT).replace("ven en 0 pwl(0 0 5.2u 0 5.202u {vddd})", enable_source(*edges), 1)
     text = text.replace("* reset, enable and trim 3 from the system", f"* reset and trim 3 from the system, {about}", 1)
     text = text.replace("tran 20n 70u 0 5n", f"tran 20n {stop * 1e6:g}u 0 5n", 1)
     text = text.replace("+ vdda 0 vddd 0 mooring_id_analog", "+ vdda_macro 0 vddd 0 mooring_id_analog\n\n* the macro's own supply current, without the reference\nvmacro vdda vdda_macro 0", 1)
+    text = text.replace(".option chgtol=1e-16 xtrtol=7\n", ".option chgtol=1e-16 xtrtol=7\n\n" + "\n".join(QUIET_SHUNT) + "\n", 1)
     text = with_clocks(text)
     text = text.replace("save vdda#branch ", "save vdda#branch vmacro#branch ", 1)
     text = text.replace("linearize ", "linearize vmacro#branch ", 1)

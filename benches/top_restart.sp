@@ -92,6 +92,11 @@ aoutputs [d_decide d_mp d_mn d_bias_en d_trimq2 d_trimq1 d_trimq0 d_id15 d_id14 
 * of 0.1 fC lets the step be cut ahead of each latch regeneration, where longer steps ended in a NaN iterate.
 .option chgtol=1e-16 xtrtol=7
 
+* The shunt of the sign-off options ties every node to ground through 10 GOhm, the devices' internal gate nodes too,
+* and drew about 66 nA of the 92 nA that the idle macro took from VDDA at tt. It is raised here, where the idle
+* current is measured.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

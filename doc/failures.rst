@@ -633,7 +633,7 @@ Energy of one decision of a slice alone on the schematic, at tt, with a pair cur
 
 The 2 um devices resolved too slowly on a copy of ``core4_decide`` (150, 160 and 150 ns at tt, ss_cold and ff_hot, against 114, 107 and 121 ns for the landed latch), while 1 um gave 130, 138 and 128 ns. The tail now opens in two steps. XPEA and XPEB, 1 um long and gated by DP and DN, conduct once either node has fallen a PMOS threshold below VDDA, and XPT joins when the flag net VB falls after the decision. The inverter that made the tail clock is gone. In the same copy of ``core4_decide`` the four slices and the bias block drew 6.06 pJ a decision against 7.30 pJ for the landed latch. XPEB sits beside the DN trunk in the drawn core, mirrored from XPEA, so that both nodes carry the same gate load, and DP's extracted wiring went from 20.34 fF in the first placement to 19.39 fF.
 
-The share assumes that a slice on the schematic charges 0.21 pJ a decision less than the drawn one, from 6.04 pJ on the extracted core against 5.19 pJ on the schematic in that copy, for four slices. With the new latch ``slice_screen`` at tt read 3.49 to 12.72 pJ over 255 complete draws, a ones fraction of 0.553, a masked fraction of 0.216, and no disagreement with the model (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice), and 3.50 to 12.64 pJ with 0.457 and 0.199 over all 256 draws of ``--seed 2``. CASE_PLACEHOLDER
+The share assumes that a slice on the schematic charges 0.21 pJ a decision less than the drawn one, from 6.04 pJ on the extracted core against 5.19 pJ on the schematic in that copy, for four slices. With the new latch ``slice_screen`` at tt read 3.49 to 12.72 pJ over 255 complete draws, a ones fraction of 0.553, a masked fraction of 0.216, and no disagreement with the model (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice), and 3.50 to 12.64 pJ with 0.457 and 0.199 over all 256 draws of ``--seed 2``. The two dies of seed 34 drew 11.57 and 12.19 uW as whole circuits at tt (the command of ``make screen-power-draw`` on the deck at reltol 1e-4, extracted core), where the second had drawn 20.08 uW, and CI's two draws at tt read 11.49 and 11.90 uW in the same way.
 
 The planted fault ``latch_minimum_fingers`` read 5.35 nA over CI's 32 draws of ``model_params`` at tt, against 6.48 nA on the landed latch. Over 128 draws it read 6.82 nA on the new latch against 6.87 nA on the landed one, so the fault's figure did not move, and the smaller figure in CI comes from which dies were drawn.
 
@@ -646,3 +646,50 @@ A measure that no row reads
 ---------------------------
 
 ``slice_screen`` measured when DP and DN first fell through half the supply and printed the skew between them, which no row reads. In sample 173 with the new latch DP fell only to 0.976 V, the measure found no crossing, and signoff counted the run as failed. The measures were removed.
+
+Sign-off run past CI's time limit
+---------------------------------
+
+The sign-off run of the commit that added ``slice_screen_energy`` did not end within CI's 120 minutes. The run before it took 6,331 s on 8 cores and 49,480 ngspice CPU seconds, so its CPU time over the cores came within 3 % of its wall time, and the run is bound by the CPU time of all its runs rather than by its longest one. The six whole-circuit runs of ``top`` took 21,961 of those CPU seconds and ``core_flips`` 15,460. The same decks ran 30 to 50 % longer on the machine this time, and ``delay_taps`` at tt alone took 26.6 CPU seconds against 20.5 s on the day of that run.
+
+``top`` and ``core_flips`` now integrate with reltol 1e-3 in place of 1e-4, and keep the charge tolerance of 0.1 fC. Earlier trials of 1e-3 on another netlist had stopped two of four whole-circuit runs at tt with a time step too small 6 to 10 ns after BIAS_EN rose, where the reference check's NOR gate switches. With that gate mended as above, every run of the comparison below completed. Each pair of runs took the same draw of ``signoff sim`` on the extracted core, with five to eight runs at a time on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - reltol 1e-4
+     - reltol 1e-3
+   * - ``top`` at tt, seed 34, sample 1
+     - ID 0x86B4, MASK 0x0042, 63 cycles, 11.566 uW, 3,948 CPU s
+     - ID 0x86B4, MASK 0x0042, 63 cycles, 11.603 uW, 1,601 CPU s
+   * - ``top`` at tt, seed 34, sample 2
+     - ID 0xE864, MASK 0x1500, 63 cycles, 12.191 uW, 4,103 CPU s
+     - ID 0xE864, MASK 0x1500, 63 cycles, 12.232 uW, 1,579 CPU s
+   * - ``top`` at tt, CI's sample 1
+     - ID 0x8233, MASK 0x6040, 63 cycles, 11.490 uW, 3,631 CPU s
+     - ID 0x8233, MASK 0x6040, 63 cycles, 11.520 uW, 1,151 CPU s
+   * - ``top`` at tt, CI's sample 2
+     - ID 0x30A3, MASK 0x4008, 63 cycles, 11.897 uW, 4,025 CPU s
+     - ID 0x30A3, MASK 0x4008, 63 cycles, 11.937 uW, 1,312 CPU s
+   * - ``core_flips`` at ss_cold and ff_hot, CI's first four draws each
+     - no flip, unmasked shares 0.75 to 1, resolve 73.0 to 176.7 ns, 110 to 182 CPU s a run
+     - the same flips and unmasked shares, resolve times within 0.92 %, 52 to 64 CPU s a run
+
+The other whole-circuit decks, ``top_abort``, ``top_iref_absent`` and ``top_restart``, keep 1e-4.
+
+Idle current drawn by the simulator's shunts
+--------------------------------------------
+
+With the tail opened by DP and DN, ``top_abort`` at tt read an idle VDDA current of 100.07 nA after the abort, over its limit of 100 nA, against 98.55 nA with the clocked tail (``signoff sim signoff/start_up.toml top_abort --corner tt``, extracted core). The sign-off options set rshunt to 10 GOhm, which ties every node to ground, the internal gate node of each compact-model device among them. XPEA and XPEB hold their gates at VDDA between decisions, and the clock inverter that they replace had one such node at VDDA, so each slice gained 0.12 nA of shunt current. Without the shunt the latch alone draws 0.757 nA between decisions at tt, against 0.763 nA for the clocked latch with its clock inverter (operating point at 27 C).
+
+A transient of the idle macro at tt, with BIAS_EN, DECIDE, MP and MN low and TRIMQ at code 3, drew 92.3 nA from VDDA with the 10 GOhm shunt, 27.0 nA with 1 TOhm and 26.4 nA with none, so the shunt had carried about two thirds of the figure. ``top_abort`` and ``top_restart`` now raise the shunt to 1 TOhm, and ``top_abort`` then read 34.67 nA, with every slice clock low after the abort (the same command). The shunt of every other bench is unchanged.
+
+Slices left unresolved at ss_cold
+---------------------------------
+
+The second seed of ``core_flips`` with the tail opened by DP and DN (``signoff sim signoff/mooring_id.toml core_flips --corner ss_cold,ff_hot --seed 2 --samples 32``, extracted core) stopped on sample 26 at ss_cold, where the readout found that V0 never rose. DP and DN of that slice had fallen only to 0.70 and 0.58 V at the end of each high phase, at reltol 1e-3 and 1e-4 alike, so its pair carried about 25 to 30 nA. The enable devices conduct only once DP or DN is a PMOS threshold below VDDA, and at 1.08 V and -40 C that is about where the input devices XNIA and XNIB turn off, so such a slice does not resolve within the high phase, and its bit is masked at that corner.
+
+With the readout below, 7 of the 32 dies at ss_cold left a slice unresolved in 8 to 24 of its decisions, 112 decisions in all, and the unmasked share was 0.797. The clocked tail, run on the same seed with the same readout, left 2 dies unresolved in 32 decisions with an unmasked share of 0.813, and slice 0 of its sample 1 missed its first decision, which the earlier readout would also have refused. The netlists differ, so the two runs drew different dies. No die flipped a bit at either corner in either run, and ff_hot left no decision unresolved.
+
+The readout now counts the decisions that each screen at the corner leaves unresolved, and prints slice 0's resolve time only where it resolves within its first high phase.

@@ -66,13 +66,15 @@ def slice_screen_real_bias():
 
 
 def resolve_time(waves, clock, v, supply):
-    """Time from the first clock rise to V rising in that decision, in ns."""
-    rise = waveform.crossings(waves, clock, supply / 2, rising=True)
-    resolved = waveform.crossings(waves, v, supply / 2, rising=True)
-    later = [time for time in resolved if rise and time > rise[0]]
-    if not rise or not later:
-        raise waveform.WaveformError(f"{v} never rises after the first rise of {clock}")
-    return (later[0] - rise[0]) * 1e9
+    """Time from the first clock rise to V rising before the clock falls, in ns, or None where V stays low."""
+    rises = waveform.crossings(waves, clock, supply / 2, rising=True)
+    if not rises:
+        raise waveform.WaveformError(f"{clock} never rises")
+    fall = next((time for time in waveform.crossings(waves, clock, supply / 2, rising=False) if time > rises[0]), None)
+    if fall is None:
+        raise waveform.WaveformError(f"{clock} never falls after its first rise")
+    resolved = [time for time in waveform.crossings(waves, v, supply / 2, rising=True) if rises[0] < time < fall]
+    return (resolved[0] - rises[0]) * 1e9 if resolved else None
 
 
 def core_screen(name, supply_volts):
@@ -85,7 +87,13 @@ def core_flips():
     typical, _ = core_screen("typical.txt", TYPICAL_SUPPLY)
     print(f"flips = {screen.flips(corner, typical)}")
     print(f"unmasked_share = {screen.both_unmasked(corner, typical) / len(corner):g}")
-    print(f"resolve_ns = {resolve_time(corner_waves, 'v(ck0)', 'v(v0)', supply()):.4f}")
+    print(f"unresolved_decisions = {sum(not decision.resolved for bit in corner for decision in bit.decisions)}")
+
+    # A slice whose pair discharges DP and DN too slowly stays unresolved through the high phase and is masked, and
+    # its first decision then has no resolve time to print.
+    resolve = resolve_time(corner_waves, "v(ck0)", "v(v0)", supply())
+    if resolve is not None:
+        print(f"resolve_ns = {resolve:.4f}")
 
 
 def top(waves=None, since=0.0):

@@ -52,6 +52,12 @@ def test_resolve_time_is_measured_from_the_clock(tmp_path):
     assert time == pytest.approx(123, abs=6)
 
 
+def test_no_resolve_time_where_the_flag_rises_only_after_the_clock_falls(tmp_path):
+    from readout import post
+    waves = synthetic.slice_screen(40e-9, MARGIN, resolve=510e-9)
+    assert post.resolve_time(waves, "v(ck)", "v(v)", synthetic.SUPPLY) is None
+
+
 # unequal instances in both orders
 
 def bits(values, masks):
