@@ -16,8 +16,8 @@ def rows(words, per_line=16):
 STRICT = [".option chgtol=1e-16 xtrtol=7"]
 LOOSE = [
     "* The screen runs at reltol 1e-3, which gave the IDs, masks and valid cycles of 1e-4, and its screen power within",
-    "* 0.4 %, in the comparison of the design failure notes at under half the CPU time. The other whole-circuit decks",
-    "* keep 1e-4.",
+    "* 0.4 % at tt and 0.7 % at ff_hot, in the comparison of the design failure notes at under half the CPU time. The",
+    "* other whole-circuit decks keep 1e-4.",
     ".option reltol=1e-3 chgtol=1e-16 xtrtol=7",
 ]
 

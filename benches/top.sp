@@ -88,8 +88,8 @@ aoutputs [d_decide d_mp d_mn d_bias_en d_trimq2 d_trimq1 d_trimq0 d_id15 d_id14 
 * Any XSPICE device lowers the truncation error factor to 1, and xtrtol puts it back to 7. The charge tolerance
 * of 0.1 fC lets the step be cut ahead of each latch regeneration, where longer steps ended in a NaN iterate.
 * The screen runs at reltol 1e-3, which gave the IDs, masks and valid cycles of 1e-4, and its screen power within
-* 0.4 %, in the comparison of the design failure notes at under half the CPU time. The other whole-circuit decks
-* keep 1e-4.
+* 0.4 % at tt and 0.7 % at ff_hot, in the comparison of the design failure notes at under half the CPU time. The
+* other whole-circuit decks keep 1e-4.
 .option reltol=1e-3 chgtol=1e-16 xtrtol=7
 
 .control

@@ -652,7 +652,7 @@ Sign-off run past CI's time limit
 
 The sign-off run of the commit that added ``slice_screen_energy`` did not end within CI's 120 minutes. The run before it took 6,331 s on 8 cores and 49,480 ngspice CPU seconds, so its CPU time over the cores came within 3 % of its wall time, and the run is bound by the CPU time of all its runs rather than by its longest one. The six whole-circuit runs of ``top`` took 21,961 of those CPU seconds and ``core_flips`` 15,460. The same decks ran 30 to 50 % longer on the machine this time, and ``delay_taps`` at tt alone took 26.6 CPU seconds against 20.5 s on the day of that run.
 
-``top`` and ``core_flips`` now integrate with reltol 1e-3 in place of 1e-4, and keep the charge tolerance of 0.1 fC. Earlier trials of 1e-3 on another netlist had stopped two of four whole-circuit runs at tt with a time step too small 6 to 10 ns after BIAS_EN rose, where the reference check's NOR gate switches. With that gate mended as above, every run of the comparison below completed. Each pair of runs took the same draw of ``signoff sim`` on the extracted core, with five to eight runs at a time on the machine.
+``top`` and ``core_flips`` now integrate with reltol 1e-3 in place of 1e-4, and keep the charge tolerance of 0.1 fC. Earlier trials of 1e-3 on another netlist had stopped two of four whole-circuit runs at tt with a time step too small 6 to 10 ns after BIAS_EN rose, where the reference check's NOR gate switches. With that gate mended as above, every run of the comparison below completed. Each pair of runs took the same draw on the extracted core, with five to eight runs at a time on the machine. The runs at reltol 1e-3 at ss_cold and ff_hot are those of the sign-off run of a fresh clone, and the others were made with ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -672,6 +672,12 @@ The sign-off run of the commit that added ``slice_screen_energy`` did not end wi
    * - ``top`` at tt, CI's sample 2
      - ID 0x30A3, MASK 0x4008, 63 cycles, 11.897 uW, 4,025 CPU s
      - ID 0x30A3, MASK 0x4008, 63 cycles, 11.937 uW, 1,312 CPU s
+   * - ``top`` at ss_cold, CI's samples 1 and 2
+     - IDs 0x8233 and 0x30A3, MASKs 0x6000 and 0x4608, 63 cycles, 8.50 and 7.79 uW, 5,004 and 5,227 CPU s
+     - the same IDs, MASKs and cycles, 8.504 and 7.789 uW, 1,798 and 1,786 CPU s
+   * - ``top`` at ff_hot, CI's samples 1 and 2
+     - IDs 0x8211 and 0x30A3, MASKs 0x6062 and 0x400C, 63 cycles, 20.740 and 23.165 uW, 3,623 and 3,939 CPU s
+     - the same IDs, MASKs and cycles, 20.881 and 23.309 uW, 1,716 and 1,779 CPU s
    * - ``core_flips`` at ss_cold and ff_hot, CI's first four draws each
      - no flip, unmasked shares 0.75 to 1, resolve 73.0 to 176.7 ns, 110 to 182 CPU s a run
      - the same flips and unmasked shares, resolve times within 0.92 %, 52 to 64 CPU s a run
