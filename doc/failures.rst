@@ -633,7 +633,7 @@ Energy of one decision of a slice alone on the schematic, at tt, with a pair cur
 
 The 2 um devices resolved too slowly on a copy of ``core4_decide`` (150, 160 and 150 ns at tt, ss_cold and ff_hot, against 114, 107 and 121 ns for the landed latch), while 1 um gave 130, 138 and 128 ns. The tail now opens in two steps. XPEA and XPEB, 1 um long and gated by DP and DN, conduct once either node has fallen a PMOS threshold below VDDA, and XPT joins when the flag net VB falls after the decision. The inverter that made the tail clock is gone. In the same copy of ``core4_decide`` the four slices and the bias block drew 6.06 pJ a decision against 7.30 pJ for the landed latch. XPEB sits beside the DN trunk in the drawn core, mirrored from XPEA, so that both nodes carry the same gate load, and DP's extracted wiring went from 20.34 fF in the first placement to 19.39 fF.
 
-The share assumes that a slice on the schematic charges 0.21 pJ a decision less than the drawn one, from 6.04 pJ on the extracted core against 5.19 pJ on the schematic in that copy, for four slices. With the new latch ``slice_screen`` at tt read 3.49 to 12.72 pJ over 255 complete draws, a ones fraction of 0.553, a masked fraction of 0.216, and no disagreement with the model (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice), and 3.50 to 12.64 pJ with 0.457 and 0.199 over all 256 draws of ``--seed 2``. The two dies of seed 34 drew 11.57 and 12.19 uW as whole circuits at tt (the command of ``make screen-power-draw`` on the deck at reltol 1e-4, extracted core), where the second had drawn 20.08 uW, and CI's two draws at tt read 11.49 and 11.90 uW in the same way.
+The share assumes that a slice on the schematic charges 0.21 pJ a decision less than the drawn one, from 6.04 pJ on the extracted core against 5.19 pJ on the schematic in that copy, for four slices. With the new latch ``slice_screen`` at tt read 3.49 to 12.72 pJ over 255 complete draws, a ones fraction of 0.553, a masked fraction of 0.216, and no disagreement with the model (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice), and 3.50 to 12.64 pJ with 0.457 and 0.199 over all 256 draws of ``--seed 2``. Sample 88 at tt stopped with a time step too small at node vbc 6.56 us into its screen, in that run and in the sign-off run alike, and the rows that read every draw stand open until it completes. A copy of that run with a largest step of 2 ns completed at 5.09 pJ, while the damping factor xmu, which Gear's method does not use, changed nothing. The step limit has not been run over the other draws. The two dies of seed 34 drew 11.57 and 12.19 uW as whole circuits at tt (the command of ``make screen-power-draw`` on the deck at reltol 1e-4, extracted core), where the second had drawn 20.08 uW, and CI's two draws at tt read 11.49 and 11.90 uW in the same way.
 
 The planted fault ``latch_minimum_fingers`` read 5.35 nA over CI's 32 draws of ``model_params`` at tt, against 6.48 nA on the landed latch. Over 128 draws it read 6.82 nA on the new latch against 6.87 nA on the landed one, so the fault's figure did not move, and the smaller figure in CI comes from which dies were drawn.
 
@@ -699,3 +699,8 @@ The second seed of ``core_flips`` with the tail opened by DP and DN (``signoff s
 With the readout below, 7 of the 32 dies at ss_cold left a slice unresolved in 8 to 24 of its decisions, 112 decisions in all, and the unmasked share was 0.797. The clocked tail, run on the same seed with the same readout, left 2 dies unresolved in 32 decisions with an unmasked share of 0.813, and slice 0 of its sample 1 missed its first decision, which the earlier readout would also have refused. The netlists differ, so the two runs drew different dies. No die flipped a bit at either corner in either run, and ff_hot left no decision unresolved.
 
 The readout now counts the decisions that each screen at the corner leaves unresolved, and prints slice 0's resolve time only where it resolves within its first high phase.
+
+A planted fault that the new latch hides
+----------------------------------------
+
+The planted fault ``margin_drain_switch`` moves each margin leg's switch from its source to its drain path. With the clocked tail ``decide_margin`` caught it. With the tail opened by DP and DN the faulted slice read margin ratios of 0.867, 0.867 and 0.820 at tt, ss_cold and ff_hot in ``slice_decide``, inside the row's 0.8 to 1.25, against 0.961, 0.961 and 0.914 without the fault (sign-off run of a fresh clone, schematic slice). Why the new latch moves the faulted figure has not been traced. The fault stays in the configuration as a listed miss, and the row's limits stand.

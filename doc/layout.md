@@ -55,7 +55,7 @@ The gates of the tail enable pair put DP and DN into the channel below the PMOS 
 
 ## Simulation cost
 
-The extracted core adds 1,210 fF of wiring in 722 capacitors to every simulation that holds it. `signoff sim signoff/mooring_id.toml core_flips --corner tt --samples 2` took 109.9 and 108.6 CPU seconds a run on the schematic core and 135.6 and 133.8 s on the extracted core, about 24 % more. The first 14 us of the whole-circuit deck `top` at tt, without mismatch, took 351.6 CPU seconds on the schematic core and 367.2 s on the extracted one, about 4 % more, since the four cores are a small part of the circuit. Both comparisons were run on an earlier layout, before VBC and VBM were shielded and the latch tail was changed, with about 1,248 fF of wiring. In the sign-off run of the final layout a `core_flips` run took 102 to 142 CPU seconds and a whole-circuit `top` run 2,816 to 3,158 s, eight runs at a time. The last sign-off run on the schematic core took 2,862 to 3,118 s a `top` run on another day of the same shared machine, so only the paired runs above compare the two netlists. The sign-off run's figures for every bench are in the README.
+The extracted core adds 1,210 fF of wiring in 722 capacitors to every simulation that holds it. `signoff sim signoff/mooring_id.toml core_flips --corner tt --samples 2` took 109.9 and 108.6 CPU seconds a run on the schematic core and 135.6 and 133.8 s on the extracted core, about 24 % more. The first 14 us of the whole-circuit deck `top` at tt, without mismatch, took 351.6 CPU seconds on the schematic core and 367.2 s on the extracted one, about 4 % more, since the four cores are a small part of the circuit. Both comparisons were run on an earlier layout, before VBC and VBM were shielded and the latch tail was changed, with about 1,248 fF of wiring. In the sign-off run that the README names, with `top` and `core_flips` at reltol 1e-3, a `core_flips` run took 64 to 101 CPU seconds and a whole-circuit `top` run 1,672 to 1,865 s. Earlier sign-off runs took their figures at reltol 1e-4 on other days of the same shared machine, whose speed varied, so only the paired runs above compare the two netlists. The sign-off run's figures for every bench are in the README.
 
 ## Rules measured by the project
 

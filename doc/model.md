@@ -37,23 +37,23 @@ The drift budget of 0.5 Im was set for a pair near balance, where both devices c
 
 ## Results
 
-The figures below are from the sign-off run of a fresh clone of commit 0c7132b on 2026-12-27, with the slice on its schematic, and the model where the row says so.
+The figures below are from the sign-off run of a fresh clone of commit 723e27b on 2026-12-28, with the slice on its schematic, and the model where the row says so. Sample 88 of `slice_screen` stopped with a time step too small, so the figures of that bench cover the other 255 draws, and the rows that read it were not judged.
 
 | Figure | Result |
 |---|---|
-| model_disagreement, 256 instances at tt | 0 |
+| model_disagreement, 255 instances at tt | 0 |
 | model_agreement | 1.000 |
-| model_masked (the transistors' masked share) | 0.211 |
-| instances whose model mask differs from the transistor mask | 2 of 256 (samples 87 and 246, masked by the model only) |
-| drift_per_margin at ss_cold, 32 draws | median 0.20, largest 0.92 |
-| drift_per_margin at ff_hot, 32 draws | median 0.14, largest 0.45 |
-| sigma of Ioff at tt, 32 draws | 1.99 nA |
+| model_masked (the transistors' masked share) | 0.212 |
+| instances whose model mask differs from the transistor mask | 3 of 255 (samples 87 and 179 masked by the model only, sample 37 by the transistors only) |
+| drift_per_margin at ss_cold, 32 draws | median 0.21, largest 0.92 |
+| drift_per_margin at ff_hot, 32 draws | median 0.15, largest 0.45 |
+| sigma of Ioff at tt, 32 draws | 1.86 nA |
 | mean Hamming distance of 128 model dies | 7.69 bits, sigma 2.03 over the 8,128 pairs |
 | ones and masked shares of the model dies | 0.398 and 0.192 |
-| `slice_screen` CPU time a sample | 13 to 26 s, 15.6 s on average, against 9.8 s before the model; the parameter run took 4.2 s on average in the run before on the same day |
+| `slice_screen` CPU time a sample | 4 to 26 s, 19.1 s on average |
 
 `model_hd` takes the spread of a pair device from the kit's mismatch coefficients, through a threshold sweep of a mismatch-free device at typical, and gives sigma(dI) = 227 nA, 6 % under the 242 nA that `latch_offset` measured at tt in the same run. doc/hamming.png, written by benches/model_hd.py in the sign-off run, shows the histogram of the distances.
 
 ## Planted faults
 
-Two faults draw the latch's input devices at minimum size. `latch_minimum_input` keeps one device a side in place of two fingers and moves the sigma of Ioff at typical from 1.99 to 7.23 nA, over the 6.7 nA of model_offset_sigma, so it is caught. `latch_minimum_fingers` keeps both fingers a side at minimum size and reads 6.48 nA, which the row does not catch. It stays in the configuration as a listed miss in signoff/pending. These figures are from the faults check of the sign-off run, which applies each patch to a copy of the project and runs model_params at tt over 32 samples on the schematic slice.
+Two faults draw the latch's input devices at minimum size. `latch_minimum_input` keeps one device a side in place of two fingers and moves the sigma of Ioff at typical from 1.86 to 8.25 nA, over the 6.7 nA of model_offset_sigma, so it is caught. `latch_minimum_fingers` keeps both fingers a side at minimum size and reads 5.35 nA, which the row does not catch. It stays in the configuration as a listed miss in signoff/pending. These figures are from the faults check of the sign-off run, which applies each patch to a copy of the project and runs model_params at tt over 32 samples on the schematic slice. The figure of `latch_minimum_fingers` depends on which 32 dies are drawn. Over 128 draws at tt, run with `signoff sim` on copies of the project, the fault read 6.82 nA with the present latch and 6.87 nA with the latch whose tail the slice clock opened, whereas CI's 32 draws read 5.35 and 6.48 nA.
