@@ -38,9 +38,10 @@ inoise xdut.dp 0 dc 0 trrandom(2 {noise_step} {noise_change} {noise_sigma} 0)
 * ahead of regeneration and about 1 run in 100 stopped with a time step too small. It is set to 0.1 fC here.
 .option chgtol=1e-16
 
-* The held VBC is a node much faster than the 5 ns step limit. With the trapezoidal rule, plain or damped (xmu 0.4),
+* The held VBC is a node much faster than the output step. With the trapezoidal rule, plain or damped (xmu 0.4),
 * 2 of 256 runs at tt stopped with a time step too small at vbc as the latch regenerated, so Gear integration is
-* taken here.
+* taken here. With the latch tail opened by DP and DN one draw in 256 still stopped there after a 5 ns step, so the
+* largest step is 2 ns.
 .option method=gear
 
 .meas tran screen_charge integ i(vslicesupply) from=0.5u to=24.5u
@@ -61,7 +62,7 @@ set noise_text = "$&noise_na"
 alterparam noise_sigma = $sigma_text
 reset
 
-tran 5n 24.5u
+tran 5n 24.5u 0 2n
 echo "noise_na = $noise_text"
 wrdata screen.txt v(ck) v(q) v(v) v(xdut.dp) v(xdut.dn)
 shell sh $ROOT/benches/cpu_time.sh

@@ -8,7 +8,7 @@ Decisions that depend on the simulator's time step
 
 The imbalance at which a slice flips was found by bisection on a slice with no mismatch. With the time step left to ngspice (a 20 ns print step), the flip point came out anywhere from -9 nA to +73 nA, depending on the solver options. With a 2 ns step limit it settled at -0.4 nA at zero margin and -23.0 nA with the plus margin on, for print steps from 0.2 ns to 1 ns. A 50 ns limit kept the zero-margin point but moved the plus-margin point to -30.9 nA.
 
-The cause is the truncation error of large steps while DP and DN ramp and the second stage regenerates, which is not symmetric between the two sides. The ``slice_decide`` bench, which measures the margin itself, therefore runs with a maximum step of 2 ns. The screening benches (``slice_screen``, ``core_flips`` and ``top``) run with 5 ns, where the error was about 3 nA, a tenth of the margin, so it can only move bits that the screen masks anyway. Breakpoints every 2 ns through the decision window alone were tried as a cheaper fix, but they made ngspice take more steps than the plain 2 ns limit.
+The cause is the truncation error of large steps while DP and DN ramp and the second stage regenerates, which is not symmetric between the two sides. The ``slice_decide`` bench, which measures the margin itself, therefore runs with a maximum step of 2 ns. The screening benches ``core_flips`` and ``top`` run with 5 ns, where the error was about 3 nA, a tenth of the margin, so it can only move bits that the screen masks anyway. ``slice_screen`` later took the 2 ns limit, as the section on screen power that followed the pair current records. Breakpoints every 2 ns through the decision window alone were tried as a cheaper fix, but they made ngspice take more steps than the plain 2 ns limit.
 
 A balanced pair that never resolves
 -----------------------------------
@@ -633,7 +633,7 @@ Energy of one decision of a slice alone on the schematic, at tt, with a pair cur
 
 The 2 um devices resolved too slowly on a copy of ``core4_decide`` (150, 160 and 150 ns at tt, ss_cold and ff_hot, against 114, 107 and 121 ns for the landed latch), while 1 um gave 130, 138 and 128 ns. The tail now opens in two steps. XPEA and XPEB, 1 um long and gated by DP and DN, conduct once either node has fallen a PMOS threshold below VDDA, and XPT joins when the flag net VB falls after the decision. The inverter that made the tail clock is gone. In the same copy of ``core4_decide`` the four slices and the bias block drew 6.06 pJ a decision against 7.30 pJ for the landed latch. XPEB sits beside the DN trunk in the drawn core, mirrored from XPEA, so that both nodes carry the same gate load, and DP's extracted wiring went from 20.34 fF in the first placement to 19.39 fF.
 
-The share assumes that a slice on the schematic charges 0.21 pJ a decision less than the drawn one, from 6.04 pJ on the extracted core against 5.19 pJ on the schematic in that copy, for four slices. With the new latch ``slice_screen`` at tt read 3.49 to 12.72 pJ over 255 complete draws, a ones fraction of 0.553, a masked fraction of 0.216, and no disagreement with the model (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice), and 3.50 to 12.64 pJ with 0.457 and 0.199 over all 256 draws of ``--seed 2``. Sample 88 at tt stopped with a time step too small at node vbc 6.56 us into its screen, in that run and in the sign-off run alike, and the rows that read every draw stand open until it completes. A copy of that run with a largest step of 2 ns completed at 5.09 pJ, while the damping factor xmu, which Gear's method does not use, changed nothing. The step limit has not been run over the other draws. The two dies of seed 34 drew 11.57 and 12.19 uW as whole circuits at tt (the command of ``make screen-power-draw`` on the deck at reltol 1e-4, extracted core), where the second had drawn 20.08 uW, and CI's two draws at tt read 11.49 and 11.90 uW in the same way.
+The share assumes that a slice on the schematic charges 0.21 pJ a decision less than the drawn one, from 6.04 pJ on the extracted core against 5.19 pJ on the schematic in that copy, for four slices. With the new latch ``slice_screen`` at tt read 3.49 to 12.72 pJ over 255 complete draws, a ones fraction of 0.553, a masked fraction of 0.216, and no disagreement with the model (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice), and 3.50 to 12.64 pJ with 0.457 and 0.199 over all 256 draws of ``--seed 2``. Sample 88 at tt stopped with a time step too small at node vbc 6.56 us into its screen, in that run and in the sign-off run alike, so the rows that read every draw were not judged. A copy of that run with a largest step of 2 ns completed at 5.09 pJ, while the damping factor xmu, which Gear's method does not use, changed nothing. ``slice_screen`` now takes the 2 ns limit. With it all 256 draws at tt completed, reading 3.49 to 12.72 pJ, a ones fraction of 0.551, a masked fraction of 0.215 and no disagreement with the model, and all 256 of ``--seed 2`` read 3.50 to 12.64 pJ, 0.457 and 0.199 (``signoff sim signoff/mooring_id.toml slice_screen --corner tt``, schematic slice). The 256 screens took 3,700 CPU seconds, against 3,768 s for the 255 screens of the sign-off run before at the 5 ns limit, so the limit costs no measurable time. The two dies of seed 34 drew 11.57 and 12.19 uW as whole circuits at tt (the command of ``make screen-power-draw`` on the deck at reltol 1e-4, extracted core), where the second had drawn 20.08 uW, and CI's two draws at tt read 11.49 and 11.90 uW in the same way.
 
 The planted fault ``latch_minimum_fingers`` read 5.35 nA over CI's 32 draws of ``model_params`` at tt, against 6.48 nA on the landed latch. Over 128 draws it read 6.82 nA on the new latch against 6.87 nA on the landed one, so the fault's figure did not move, and the smaller figure in CI comes from which dies were drawn.
 
@@ -700,7 +700,41 @@ With the readout below, 7 of the 32 dies at ss_cold left a slice unresolved in 8
 
 The readout now counts the decisions that each screen at the corner leaves unresolved, and prints slice 0's resolve time only where it resolves within its first high phase.
 
-A planted fault that the new latch hides
-----------------------------------------
+The slice of ``slice_decide`` at ss_cold, with both pair gates lowered by the same step below VBC and a 2 nA imbalance, shows where each latch stops resolving. The pair current is that of a copy of a pair device at the same gate with 0.8 V on its drain, and the time is from the clock's rise to V's rise through half the supply.
 
-The planted fault ``margin_drain_switch`` moves each margin leg's switch from its source to its drain path. With the clocked tail ``decide_margin`` caught it. With the tail opened by DP and DN the faulted slice read margin ratios of 0.867, 0.867 and 0.820 at tt, ss_cold and ff_hot in ``slice_decide``, inside the row's 0.8 to 1.25, against 0.961, 0.961 and 0.914 without the fault (sign-off run of a fresh clone, schematic slice). Why the new latch moves the faulted figure has not been traced. The fault stays in the configuration as a listed miss, and the row's limits stand.
+.. list-table::
+   :header-rows: 1
+
+   * - Current of each pair device
+     - Tail opened by DP and DN
+     - Clocked tail
+   * - 157 nA (no step)
+     - 137.6 ns
+     - 122.7 ns
+   * - 55.2 nA
+     - 364.6 ns
+     - 325.6 ns
+   * - 45.9 nA
+     - 432.6 ns
+     - 386.0 ns
+   * - 41.9 nA
+     - 471.2 ns
+     - not run
+   * - 38.2 nA
+     - unresolved
+     - 457.9 ns
+   * - 34.8 nA
+     - not run
+     - 499.0 ns
+   * - 31.7 nA
+     - unresolved
+     - unresolved
+
+A slice therefore stays unresolved at ss_cold once each of its pair devices carries less than about 41 nA, against about 35 nA with the clocked tail. The slice drew 0.11 pJ from VDDA in the decision of the 55.2 nA pair, against 1.11 pJ with the clocked tail. Enable devices 0.5 um long in place of 1 um resolved the 55.2 nA pair in 349.6 ns, so their length is not what sets the limit. The second stage is released only when DP or DN has fallen to about 0.42 V at 1.08 V and -40 C, and the time to get there goes as the node's capacitance over the pair's current. The weak slices stay masked at that corner, as the architecture provides, and the item stays in ``signoff/pending``.
+
+A planted fault that the new latch passes
+-----------------------------------------
+
+The planted fault ``margin_drain_switch`` moves each margin leg's switch from its source to its drain path. With the clocked tail ``decide_margin`` caught it. With the tail opened by DP and DN the faulted slice read margin ratios of 0.867, 0.867 and 0.820 at tt, ss_cold and ff_hot in ``slice_decide``, inside the row's 0.8 to 1.25, against 0.961, 0.961 and 0.914 without the fault (sign-off run of a fresh clone, schematic slice). On the clocked tail the faulted slice read 0.844, 0.867 and 0.773, and the slice without the fault 0.961, 1.008 and 0.914 (``signoff sim signoff/mooring_id.toml slice_decide``, schematic slice), so the row caught the fault only at ff_hot, by one step of the bisection (3/64 of a leg current).
+
+With the switch in the drain path the node between it and the mirror device is charged to about 0.93 V during precharge. Once DP has fallen below it the switch leaves saturation and the node follows DP down, to 0.34 V by the decision at tt, so part of the leg's current removes that node's own charge rather than DP's. That charge is nearly the same for either latch, while the tail opened by DP and DN decides later (V rose 117 ns after the clock at tt with the plus margin and no imbalance, against 100 ns), and the gates of XPEA and XPEB add to DP and DN. The lost charge is therefore a smaller share of the margin, and at ff_hot the faulted figure lies one bisection step above the row's 0.8 where it lay one step below. The fault stays in the configuration as a listed miss, and the row's limits stand.

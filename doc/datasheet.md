@@ -41,7 +41,7 @@ The trigger is the first rising CLK edge that finds EN high with RST_N released.
 | 31 | BIAS_EN falls, a full cycle after the last DECIDE fall |
 | 63 | ID_VALID rises |
 
-Each decision lasts one CLK high phase. The delay line staggers the sixteen slice clocks by about 5 ns a tap, so the slices do not draw their current at once. The controller samples Q and V on the falling CLK edge that ends a decision, and samples V again on the next rising edge, when every slice is in precharge. A bit is masked when any of its 24 decisions differs from the reference, when V is low at a falling edge (the latch did not resolve), or when V is high at the following rising edge (the slice did not precharge). At ss_cold a slice whose two pair devices both carry little current can leave its latch unresolved through the high phase, and its bit is then masked at that corner. A missing IREF therefore gives a full mask rather than a false identity. The bias block also checks that a current flows into IREF, and until it does it holds the bias legs off and DECIDE low in the analog domain, so every slice clock stays low and the macro draws almost nothing during such a screen.
+Each decision lasts one CLK high phase. The delay line staggers the sixteen slice clocks by about 5 ns a tap, so the slices do not draw their current at once. The controller samples Q and V on the falling CLK edge that ends a decision, and samples V again on the next rising edge, when every slice is in precharge. A bit is masked when any of its 24 decisions differs from the reference, when V is low at a falling edge (the latch did not resolve), or when V is high at the following rising edge (the slice did not precharge). At ss_cold a slice whose two pair devices each carry less than about 41 nA leaves its latch unresolved through the high phase (schematic slice, as the design failure notes give), and its bit is then masked at that corner. A missing IREF therefore gives a full mask rather than a false identity. The bias block also checks that a current flows into IREF, and until it does it holds the bias legs off and DECIDE low in the analog domain, so every slice clock stays low and the macro draws almost nothing during such a screen.
 
 EN low at any time returns the controller to idle, lowers ID_VALID and holds DECIDE low, and BIAS_EN falls a cycle after the last decision edge has left the delay line. RST_N low clears every output.
 
