@@ -74,7 +74,7 @@ The column "Netlist" says what each row simulated. "Extracted core" means the dr
 | abort in the plus phase: slice clocks high afterwards | 0 | 0 | tt, no mismatch | extracted core |
 | abort in the plus phase: idle VDDA current | at most 100 nA | 34.7 nA, with the simulator's node shunts at 1 TOhm | tt, no mismatch | extracted core |
 
-The same run printed a latch offset sigma of 2.49, 2.39 and 2.85 nA against a pair difference sigma of 242, 273 and 217 nA at tt, ss_cold and ff_hot. Sample 88 of `slice_screen` at tt stopped with a time step too small at node vbc, so the rows and the goal that read all 256 draws were not judged and stand in `signoff/pending`, and the table gives the figures of the other 255 draws. The planted faults `layout_one_sided_ties` (failing `make layout-rules`) and `latch_minimum_input` (one minimum-size latch input device a side, failing `model_offset_sigma` at 8.25 nA) were caught. `latch_minimum_fingers`, with both fingers a side at minimum size, read 5.35 nA, and `margin_drain_switch`, with the margin legs switched in their drain path, read margin ratios of 0.867, 0.867 and 0.820 in `slice_decide`. Neither was caught, and both stand in `signoff/pending` as listed misses. `core_flips` found slices left unresolved in 80 decisions of 4 dies at ss_cold and in 8 decisions of 1 die at ff_hot, whose bits are masked at that corner, as `signoff/pending` records under resolve-weak-pairs. One die's ID follows it across corners. Sample 1 reads ID 0x8233 with MASK 0x6040 at tt, MASK 0x6000 at ss_cold, and ID 0x8211 with MASK 0x6062 at ff_hot, where bits 1 and 5 are masked as well. Sample 2 reads ID 0x30A3 with MASK 0x4008 at tt, 0x4608 at ss_cold and 0x400C at ff_hot.
+The same run printed a latch offset sigma of 2.49, 2.39 and 2.85 nA against a pair difference sigma of 242, 273 and 217 nA at tt, ss_cold and ff_hot. Sample 88 of `slice_screen` at tt stopped with a time step too small at node vbc, so the rows and the goal that read all 256 draws were not judged, and the table gives the figures of the other 255 draws. `slice_screen` has since taken a 2 ns largest step, and `signoff sim` then completed all 256 draws at tt on CI's seed (3.49 to 12.72 pJ, ones fraction 0.551, masked fraction 0.215, no disagreement with the model) and on `--seed 2`. No whole `.ci/run` has been made of that commit yet. The planted faults `layout_one_sided_ties` (failing `make layout-rules`) and `latch_minimum_input` (one minimum-size latch input device a side, failing `model_offset_sigma` at 8.25 nA) were caught. `latch_minimum_fingers`, with both fingers a side at minimum size, read 5.35 nA, and `margin_drain_switch`, with the margin legs switched in their drain path, read margin ratios of 0.867, 0.867 and 0.820 in `slice_decide`. Neither was caught, and both stand in `signoff/pending` as listed misses. `core_flips` found slices left unresolved in 80 decisions of 4 dies at ss_cold and in 8 decisions of 1 die at ff_hot, whose bits are masked at that corner, as `signoff/pending` records under resolve-weak-pairs. One die's ID follows it across corners. Sample 1 reads ID 0x8233 with MASK 0x6040 at tt, MASK 0x6000 at ss_cold, and ID 0x8211 with MASK 0x6062 at ff_hot, where bits 1 and 5 are masked as well. Sample 2 reads ID 0x30A3 with MASK 0x4008 at tt, 0x4608 at ss_cold and 0x400C at ff_hot.
 
 | Bench | Runs | CPU seconds a run | CPU seconds in all |
 |---|---|---|---|
