@@ -700,7 +700,7 @@ With the readout below, 7 of the 32 dies at ss_cold left a slice unresolved in 8
 
 The readout now counts the decisions that each screen at the corner leaves unresolved, and prints slice 0's resolve time only where it resolves within its first high phase.
 
-The slice of ``slice_decide`` at ss_cold, with both pair gates lowered by the same step below VBC and a 2 nA imbalance, shows where each latch stops resolving. The pair current is that of a copy of a pair device at the same gate with 0.8 V on its drain, and the time is from the clock's rise to V's rise through half the supply.
+A copy of the ss_cold deck that ``signoff sim signoff/mooring_id.toml slice_decide`` writes shows where each latch stops resolving (schematic slice, no mismatch, 17 fF on DP and DN for both latches, the copy not committed). Both pair gates were lowered by the same step below VBC, with a 2 nA imbalance. The pair current is that of a copy of a pair device at the same gate with 0.8 V on its drain, and the time is from the clock's rise to V's rise through half the supply.
 
 .. list-table::
    :header-rows: 1
@@ -737,4 +737,4 @@ A planted fault that the new latch passes
 
 The planted fault ``margin_drain_switch`` moves each margin leg's switch from its source to its drain path. With the clocked tail ``decide_margin`` caught it. With the tail opened by DP and DN the faulted slice read margin ratios of 0.867, 0.867 and 0.820 at tt, ss_cold and ff_hot in ``slice_decide``, inside the row's 0.8 to 1.25, against 0.961, 0.961 and 0.914 without the fault (sign-off run of a fresh clone, schematic slice). On the clocked tail the faulted slice read 0.844, 0.867 and 0.773, and the slice without the fault 0.961, 1.008 and 0.914 (``signoff sim signoff/mooring_id.toml slice_decide``, schematic slice), so the row caught the fault only at ff_hot, by one step of the bisection (3/64 of a leg current).
 
-With the switch in the drain path the node between it and the mirror device is charged to about 0.93 V during precharge. Once DP has fallen below it the switch leaves saturation and the node follows DP down, to 0.34 V by the decision at tt, so part of the leg's current removes that node's own charge rather than DP's. That charge is nearly the same for either latch, while the tail opened by DP and DN decides later (V rose 117 ns after the clock at tt with the plus margin and no imbalance, against 100 ns), and the gates of XPEA and XPEB add to DP and DN. The lost charge is therefore a smaller share of the margin, and at ff_hot the faulted figure lies one bisection step above the row's 0.8 where it lay one step below. The fault stays in the configuration as a listed miss, and the row's limits stand.
+With the switch in the drain path the node between it and the mirror device is charged to about 0.93 V during precharge. Once DP has fallen below it the switch leaves saturation and the node follows DP down, to 0.34 V by the decision at tt, so part of the leg's current removes that node's own charge rather than DP's. That charge is nearly the same for either latch, while the tail opened by DP and DN decides later (V rose 117 ns after the clock at tt with the plus margin and no imbalance, against 100 ns, in copies of each latch's own tt deck of ``slice_decide``, where the clocked tail's bench still had 14 fF on DP and DN, so part of the delay is the bench load), and the gates of XPEA and XPEB add to DP and DN. The lost charge is therefore a smaller share of the margin, and at ff_hot the faulted figure lies one bisection step above the row's 0.8 where it lay one step below. The fault stays in the configuration as a listed miss, and the row's limits stand.
